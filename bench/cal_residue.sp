@@ -13,7 +13,7 @@ Cest_in in vss 20f ; wire estimate
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
-Iref vdd vbn 50u
+Iref vdd iref 50u
 Vcal cal 0 {vdd}
 Vcalb calb 0 0
 
@@ -71,7 +71,7 @@ Cacn txn padn 100n
 Cpadp padp 0 {cpad}
 Cpadn padn 0 {cpad}
 
-Xbias vbn vdd 0 vbn bias
+Xbias iref vdd 0 vbn bias
 Xterm padp padn vdd 0 term
 Xctle padp padn cal calb outp outn vdd 0 vbn ctle
 Xloadp outp vdd 0 slicer_load
