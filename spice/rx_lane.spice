@@ -38,10 +38,6 @@ xdeser date dato dck dckb
 * WIRE ESTIMATES
 Cest_slp slp vss 20f
 Cest_sln sln vss 20f
-Cest_tge tge vss 20f
-Cest_tgeb tgeb vss 20f
-Cest_tgo tgo vss 20f
-Cest_tgob tgob vss 20f
 Cest_qep qep vss 10f
 Cest_qen qen vss 10f
 Cest_qop qop vss 10f
