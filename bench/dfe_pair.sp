@@ -1,4 +1,5 @@
 Two DFE halves with first post-cursor ISI at 3 Gb/s
+.include spice/dfe_half.spice
 .param T=666.667p UI=333.333p t0=1n tedge=40p gap=25p
 .param vcm=1.45 main=0.15 isi=0.6 hcode=28 tcode=16
 

@@ -1,4 +1,5 @@
 Latch clock-to-Q in its half, retiming D to Q and setup
+.include spice/dfe_half.spice
 .param T=666.667p UI=333.333p t0=1n tedge=40p gap=25p
 .param vcm=1.45 vsmall=0.01 vbig=0.1
 

@@ -1,4 +1,5 @@
 TG lead of the latch clock over the TG close
+.include spice/dfe_half.spice
 .param T=666.667p UI=333.333p t0=1n tedge=40p gap=25p vcm=1.45
 
 * SUPPLIES AND BIAS

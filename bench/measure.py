@@ -1,0 +1,208 @@
+from pathlib import Path
+
+import numpy as np
+
+WORD_BITS = 16
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# WAVEFORM TABLES
+def read_table(path, names=()):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no waveform file")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: too few lines")
+    header = lines[0].split()
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable row ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    # ngspice can write a breakpoint more than once, so repeated times keep their last row.
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    data = data[np.r_[step > 0, True]]
+    table = {name.lower(): data[:, k] for k, name in enumerate(header)}
+    table["time"] = data[:, 0]
+    missing = [name for name in names if name.lower() not in table]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    return table
+
+
+def crossings(time, value, level, rising=True):
+    """Times at which value crosses level, by linear interpolation."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def first_crossing(time, value, level, after, rising=True):
+    found = crossings(time, value, level, rising)
+    found = found[found > after]
+    if not len(found):
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:g} after {after:g} s")
+    return found[0]
+
+
+# BITS
+def sample_words(table, vdd, after=0.0):
+    """Words d0..d15 sampled at clk187 rising edges later than after, one row a word."""
+    names = ["clk187"] + [f"dout{k}" for k in range(WORD_BITS)]
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise MeasureError(f"sample table lacks {', '.join(missing)}")
+    time = table["time"]
+    edges = crossings(time, table["clk187"], vdd / 2)
+    edges = edges[edges > after]
+    if not len(edges):
+        raise MeasureError("no clk187 rising edge to sample on")
+    words = np.empty((len(edges), WORD_BITS), dtype=int)
+    for k in range(WORD_BITS):
+        level = np.interp(edges, time, table[f"dout{k}"])
+        if np.any(np.abs(level - vdd / 2) < 0.1 * vdd):
+            raise MeasureError(f"dout{k} is between levels at a clk187 edge")
+        words[:, k] = level > vdd / 2
+    return edges, words
+
+
+def align(received, sent):
+    """Offset into sent that best matches received, and the errors there.
+
+    PRBS7 repeats every 127 bits, so equal minima 127 apart are expected; the latest is taken
+    because the received bits are the last ones that reached the deserialiser.
+    """
+    received = np.asarray(received, dtype=int)
+    sent = np.asarray(sent, dtype=int)
+    if received.ndim != 1 or not len(received):
+        raise MeasureError("no received bits to compare")
+    span = len(sent) - len(received) + 1
+    if span < 1:
+        raise MeasureError("more bits received than sent")
+    errors = np.array([np.count_nonzero(sent[k:k + len(received)] != received) for k in range(span)])
+    best = len(errors) - 1 - int(np.argmin(errors[::-1]))
+    return best, int(errors[best])
+
+
+def compare(words, sent, tail_words=8, skip_words=1):
+    """Errors over the words that hold sent bits, after skip_words start-up words.
+
+    The alignment is found on the last tail_words words; earlier words that would map before the
+    first sent bit held the idle, and are dropped with the start-up words after them.
+    """
+    words = np.asarray(words, dtype=int)
+    if words.ndim != 2 or words.shape[1] != WORD_BITS:
+        raise MeasureError("words must be rows of 16 bits")
+    if len(words) < tail_words:
+        raise MeasureError(f"{len(words)} words, fewer than the {tail_words} needed to align")
+    tail_offset, _ = align(words[-tail_words:].reshape(-1), sent)
+    first_offset = tail_offset - WORD_BITS * (len(words) - tail_words)
+    first = max(0, -(first_offset // WORD_BITS)) + skip_words
+    kept = words[first:]
+    if not len(kept):
+        raise MeasureError("no words left after the start-up words")
+    offset = first_offset + WORD_BITS * first
+    errors = int(np.count_nonzero(kept.reshape(-1) != np.asarray(sent)[offset:offset + kept.size]))
+    return {"offset": offset, "errors": errors, "bits": int(kept.size), "first_word": first}
+
+
+# ENERGY
+def energy_pj_per_bit(time, supplies, start, stop, ui):
+    """Energy per bit from (volts, amps into the supply's + node) pairs between start and stop."""
+    if not stop > start:
+        raise MeasureError("empty energy span")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError("energy span outside the waveform")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    power = np.zeros_like(grid)
+    for volts, amps in supplies:
+        power -= np.interp(grid, time, volts) * np.interp(grid, time, amps)
+    energy = np.trapezoid(power, grid)
+    return energy / ((stop - start) / ui) * 1e12
+
+
+# PAD OFFSET
+def symbol_history(levels, indices, memory):
+    """Rows of the sent level at each index and the memory - 1 levels before it, zero before the pattern."""
+    indices = np.asarray(indices)
+    if not len(indices) or indices.min() < 0 or indices.max() >= len(levels):
+        raise MeasureError("bit index outside the sent pattern")
+    padded = np.concatenate([np.zeros(memory), np.asarray(levels, dtype=float)])
+    indices = indices + memory
+    return np.column_stack([padded[indices - k] for k in range(memory)])
+
+
+def pad_mean_mv(time, pad, bit_centres, history, ui):
+    """Mean of the pad differential over the given bits, in mV, with the data's own part removed.
+
+    Each bit's mean is fitted, by least squares, to a constant plus a weight on each of the sent
+    levels in its row of history. The constant is returned, so the imbalance of a window that is
+    not a whole PRBS period, carried by the channel's long tail, reads as no offset.
+    """
+    bit_centres = np.asarray(bit_centres, dtype=float)
+    history = np.asarray(history, dtype=float)
+    if history.ndim != 2 or len(bit_centres) != len(history) or len(bit_centres) < 2 * history.shape[1] + 8:
+        raise MeasureError("too few bits for the pad mean")
+    if bit_centres[0] - ui / 2 < time[0] or bit_centres[-1] + ui / 2 > time[-1]:
+        raise MeasureError("pad bits outside the waveform")
+    means = np.empty(len(bit_centres))
+    for k, centre in enumerate(bit_centres):
+        grid = np.linspace(centre - ui / 2, centre + ui / 2, 33)
+        means[k] = np.mean(np.interp(grid, time, pad))
+    basis = np.column_stack([np.ones(len(means)), history])
+    solution, *_ = np.linalg.lstsq(basis, means, rcond=None)
+    return solution[0] * 1e3
+
+
+# SAMPLING MARGIN
+def sampling_margin_mv(time, slicer, instants, symbols, thresholds):
+    """Least signed distance, in mV, of the slicer input from the selected threshold at its sampling instants."""
+    instants = np.asarray(instants, dtype=float)
+    if not len(instants) or len(instants) != len(symbols) or len(instants) != len(thresholds):
+        raise MeasureError("sampling instants, symbols and thresholds differ in count")
+    if instants.min() < time[0] or instants.max() > time[-1]:
+        raise MeasureError("sampling instant outside the waveform")
+    sampled = np.interp(instants, time, slicer)
+    return float(np.min(np.asarray(symbols) * (sampled - np.asarray(thresholds)))) * 1e3
+
+
+# EYE
+def fold(time, value, period, origin):
+    """Traces of value folded onto one period starting at origin."""
+    phase = (time - origin) % period
+    index = np.floor((time - origin) / period).astype(int)
+    breaks = np.nonzero(np.diff(index))[0] + 1
+    return [(phase[a:b], value[a:b]) for a, b in zip(np.r_[0, breaks], np.r_[breaks, len(time)]) if b - a > 1]
+
+
+def plot_eye(path, traces, period, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(4.8, 3.0), dpi=100)
+    for phase, value in traces:
+        axes.plot(phase * 1e12, value * 1e3, color="tab:blue", alpha=0.25, linewidth=0.6)
+    axes.set_xlim(0, period * 1e12)
+    axes.set_xlabel("time (ps)")
+    axes.set_ylabel("slicer input (mV)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, alpha=0.4)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
