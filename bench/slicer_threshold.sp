@@ -1,4 +1,5 @@
 slicer_threshold: input-referred thresholds of a DFE half slicer pair over trim and h1 codes
+.include spice/dfe_half.spice
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
