@@ -20,7 +20,7 @@ build: channel
 channel: build/channel/channel.spice
 
 build/channel/channel.spice: model/channel.py tools/make_channel.py
-	$(PYTHON) tools/make_channel.py --out build/channel --plot doc/channel_loss.png
+	$(PYTHON) tools/make_channel.py --spice build/channel/channel.spice --plot doc/channel_loss.png
 
 tables:
 	for corner in $(CORNERS); do \

@@ -163,7 +163,15 @@ def threshold_deck(config):
     body = config["threshold_deck"].read_text().splitlines()
     cells = config["includes"][:-len(PARTS) - 1]
     text = [body[0]] + [f".include {path}" for path in cells]
-    return "threshold", "\n".join(text + body[1:]) + "\n"
+    for line in body[1:]:
+        found = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if found and not Path(found.group(1)).is_absolute():
+            path = config["root"] / found.group(1)
+            if path in cells:
+                continue
+            line = f".include {path}"
+        text.append(line)
+    return "threshold", "\n".join(text) + "\n"
 
 
 def read_thresholds(config):
@@ -249,6 +257,24 @@ def probe(config, table_pulse, table_base):
     }
 
 
+def cursors_at_phase(config, table_pulse, table_base, peak_time):
+    """Slicer input pulse response at the even TG close nearest the peak and at the odd close after it."""
+    vdd = config["vdd"]
+    time = table_base["time"]
+    grid = np.arange(IDLE, min(table_pulse["time"][-1], time[-1]), 1e-12)
+    slicer = (np.interp(grid, table_pulse["time"], table_pulse["slp"] - table_pulse["sln"])
+              - np.interp(grid, time, table_base["slp"] - table_base["sln"]))
+    closes = measure.crossings(time, table_base["tgeb"], vdd / 2)
+    closes = closes[closes > IDLE]
+    if not len(closes):
+        raise MeasureError("no even TG close in the phased probe")
+    main_time = closes[np.argmin(np.abs(closes - peak_time))]
+    post_time = measure.first_crossing(time, table_base["tgob"], vdd / 2, main_time)
+    if post_time > grid[-1]:
+        raise MeasureError("odd TG close after the phased probe")
+    return np.interp(main_time, grid, slicer), np.interp(post_time, grid, slicer), main_time - peak_time
+
+
 def clock_phase(peak_time, tg_delay):
     """Bench clock delay that puts the even TG close on the pulse response peak."""
     return (peak_time - tg_delay - prbs.EDGE / 2) % PERIOD
@@ -300,9 +326,20 @@ def run(config, args):
     base = measure.read_table(config["dir"] / "probe_base.txt", names)
     found = probe(config, pulse, base)
 
-    h1_mv = found["h1"] * 1e3
-    codes, steps = codes_from_thresholds(read_thresholds(config), h1_mv)
     phase = clock_phase(found["peak_time"], found["tg_delay"])
+
+    # The slicer TGs kick the CTLE output when they open, by an amount that follows the held
+    # sample, so the cursors are read again with the TGs at their final phase.
+    decks = [
+        ("phased_pulse", lane_deck(config, "phased_pulse", [1, 0], probe_stop, phase, zero_codes, PROBES)),
+        ("phased_base", lane_deck(config, "phased_base", [0], probe_stop, phase, zero_codes, PROBES)),
+    ]
+    run_decks(config, decks, args.jobs)
+    main_cursor, h1, sampling_error = cursors_at_phase(
+        config, measure.read_table(config["dir"] / "phased_pulse.txt", names),
+        measure.read_table(config["dir"] / "phased_base.txt", names), found["peak_time"])
+    h1_mv = h1 * 1e3
+    codes, steps = codes_from_thresholds(read_thresholds(config), h1_mv)
 
     # prbs run
     bits = prbs.prbs7(args.bits, SEED)
@@ -362,8 +399,10 @@ def run(config, args):
         "lead_ps": found["lead"] * 1e12,
         "tg_delay_ps": found["tg_delay"] * 1e12,
         "tg_delay_odd_ps": found["odd_tg_delay"] * 1e12,
-        "main_cursor_mv": found["main_cursor"] * 1e3,
+        "main_cursor_mv": main_cursor * 1e3,
         "h1_mv": h1_mv,
+        "peak_cursor_mv": found["main_cursor"] * 1e3,
+        "sampling_error_ps": sampling_error * 1e12,
         "margin_mv": margin,
         "offset_a_mv": abs(steps["offset_a_mv"]),
         "offset_b_mv": abs(steps["offset_b_mv"]),

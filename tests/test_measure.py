@@ -1,0 +1,225 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import measure  # noqa: E402
+import prbs  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+UI = 1 / 3e9
+SENT = prbs.prbs7(250)
+
+
+def words_of(bits):
+    return np.asarray(bits).reshape(-1, 16)
+
+
+# BIT COMPARISON
+def test_known_sequence_has_no_errors():
+    result = measure.compare(words_of(SENT[40:40 + 160]), SENT, tail_words=8, skip_words=0)
+    assert result == {"offset": 40, "errors": 0, "bits": 160, "first_word": 0}
+
+
+def test_one_flipped_bit_is_one_error_at_its_offset():
+    received = SENT[23:23 + 144].copy()
+    received[70] ^= 1
+    result = measure.compare(words_of(received), SENT, tail_words=8, skip_words=0)
+    assert result["offset"] == 23
+    assert result["errors"] == 1
+
+
+def test_idle_words_before_the_pattern_are_dropped():
+    received = np.r_[np.zeros(20, dtype=int), SENT[:156]]
+    result = measure.compare(words_of(received), SENT, tail_words=8, skip_words=1)
+    assert result["first_word"] == 3
+    assert result["offset"] == 28
+    assert result["errors"] == 0
+    assert result["bits"] == 8 * 16
+
+
+def test_reversed_bit_order_gives_many_errors():
+    received = words_of(SENT[40:40 + 160])[:, ::-1]
+    assert measure.compare(received, SENT, skip_words=0)["errors"] > 40
+
+
+def test_inverted_sequence_gives_many_errors():
+    received = 1 - words_of(SENT[40:40 + 160])
+    assert measure.compare(received, SENT, skip_words=0)["errors"] > 40
+
+
+def test_periodic_alias_takes_the_latest_offset():
+    offset, errors = measure.align(SENT[130:130 + 112], SENT)
+    assert (offset, errors) == (130, 0)
+
+
+def test_empty_or_long_received_raises():
+    with pytest.raises(MeasureError):
+        measure.align([], SENT)
+    with pytest.raises(MeasureError):
+        measure.align(np.r_[SENT, SENT], SENT)
+    with pytest.raises(MeasureError):
+        measure.compare(words_of(SENT[:64]), SENT, tail_words=8)
+
+
+# SAMPLE TABLES
+def test_sample_table_gives_the_written_words():
+    table = measure.read_table(CASES / "words_prbs7.txt")
+    edges, words = measure.sample_words(table, 1.8)
+    assert len(edges) == 12
+    assert np.array_equal(words.reshape(-1), SENT[37:37 + 192])
+    result = measure.compare(words, SENT, skip_words=0)
+    assert (result["offset"], result["errors"], result["bits"]) == (37, 0, 192)
+
+
+@pytest.mark.parametrize("name", ["words_garbled.txt", "words_short_row.txt", "no_such_file.txt"])
+def test_bad_waveform_file_raises(name):
+    with pytest.raises(MeasureError):
+        measure.read_table(CASES / name)
+
+
+def test_sample_table_without_clock_raises():
+    table = measure.read_table(CASES / "words_no_clock.txt")
+    with pytest.raises(MeasureError):
+        measure.sample_words(table, 1.8)
+
+
+def test_missing_named_column_raises():
+    with pytest.raises(MeasureError):
+        measure.read_table(CASES / "words_prbs7.txt", ["clk187", "dout16"])
+
+
+def test_output_between_levels_raises():
+    table = measure.read_table(CASES / "words_prbs7.txt")
+    table["dout5"] = np.full_like(table["dout5"], 0.9)
+    with pytest.raises(MeasureError):
+        measure.sample_words(table, 1.8)
+
+
+# ENERGY
+def uneven_grid(start, stop):
+    steps = np.tile([1e-12, 9e-12], int((stop - start) / 10e-12) + 2)
+    return start + np.r_[0, np.cumsum(steps)]
+
+
+def test_constant_current_energy():
+    time = uneven_grid(0, 40e-9)
+    volts = np.full_like(time, 1.8)
+    amps = np.full_like(time, -10e-3)
+    energy = measure.energy_pj_per_bit(time, [(volts, amps)], 5e-9, 5e-9 + 100 * UI, UI)
+    assert energy == pytest.approx(1.8 * 10e-3 * UI * 1e12, rel=1e-6)
+
+
+def test_energy_follows_current_and_time_step():
+    time = uneven_grid(0, 40e-9)
+    volts = np.full_like(time, 1.8)
+    amps = np.where(time < 20e-9, -10e-3, -30e-3)
+    energy = measure.energy_pj_per_bit(time, [(volts, amps)], 10e-9, 30e-9, UI)
+    assert energy == pytest.approx(1.8 * 20e-3 * UI * 1e12, rel=1e-3)
+    doubled = measure.energy_pj_per_bit(time, [(volts, 2 * amps)], 10e-9, 30e-9, UI)
+    assert doubled == pytest.approx(2 * energy, rel=1e-6)
+    coarse = time[::2]
+    resampled = measure.energy_pj_per_bit(coarse, [(volts[::2], amps[::2])], 10e-9, 30e-9, UI)
+    assert resampled == pytest.approx(energy, rel=1e-2)
+
+
+def test_two_supplies_add():
+    time = uneven_grid(0, 40e-9)
+    one = (np.full_like(time, 1.8), np.full_like(time, -10e-3))
+    two = (np.full_like(time, 1.7), np.full_like(time, -5e-3))
+    energy = measure.energy_pj_per_bit(time, [one, two], 5e-9, 35e-9, UI)
+    assert energy == pytest.approx((18e-3 + 8.5e-3) * UI * 1e12, rel=1e-6)
+
+
+def test_energy_span_outside_waveform_raises():
+    time = uneven_grid(0, 10e-9)
+    supply = (np.full_like(time, 1.8), np.full_like(time, -1e-3))
+    with pytest.raises(MeasureError):
+        measure.energy_pj_per_bit(time, [supply], 5e-9, 20e-9, UI)
+    with pytest.raises(MeasureError):
+        measure.energy_pj_per_bit(time, [supply], 5e-9, 5e-9, UI)
+
+
+# PAD MEAN
+def pad_waveform(levels, offset, start=2e-9):
+    """Pad differential of a channel with a long first-order tail, plus a fixed offset."""
+    step = 1e-12
+    time = np.arange(0, start + (len(levels) + 2) * UI, step)
+    drive = np.zeros_like(time)
+    for k, level in enumerate(levels):
+        drive[(time >= start + k * UI) & (time < start + (k + 1) * UI)] = 0.39 * level
+    response = np.zeros_like(drive)
+    fast, slow = 0.0, 0.0
+    for n in range(1, len(time)):
+        fast += (drive[n] - fast) * step / 60e-12
+        slow += (drive[n] - slow) * step / 3e-9
+        response[n] = 0.7 * fast + 0.3 * slow
+    return time, response + offset, start
+
+
+@pytest.fixture(scope="module")
+def pad_case():
+    levels = prbs.symbols(SENT)
+    return levels, pad_waveform(levels, 0.0), pad_waveform(levels, -0.39)
+
+
+def pad_mean(levels, waveform, first=60, count=150):
+    time, pad, start = waveform
+    compared = np.arange(first, first + count)
+    centres = start + (compared + 0.5) * UI
+    history = measure.symbol_history(levels, compared, 40)
+    return measure.pad_mean_mv(time, pad, centres, history, UI)
+
+
+def test_pad_mean_of_uncharged_coupling_is_small(pad_case):
+    levels, clean, _ = pad_case
+    assert abs(pad_mean(levels, clean)) < 1.0
+    plain = np.mean(clean[1][(clean[0] > clean[2] + 60 * UI) & (clean[0] < clean[2] + 210 * UI)]) * 1e3
+    assert abs(plain) > 1.0
+
+
+def test_charged_coupling_exceeds_the_limit(pad_case):
+    levels, _, charged = pad_case
+    assert pad_mean(levels, charged) == pytest.approx(-390, abs=5)
+    assert abs(pad_mean(levels, charged)) > 5
+
+
+def test_pad_mean_needs_bits_inside_the_waveform(pad_case):
+    levels, clean, _ = pad_case
+    with pytest.raises(MeasureError):
+        pad_mean(levels, clean, first=200, count=60)
+    with pytest.raises(MeasureError):
+        pad_mean(levels, clean, first=60, count=20)
+
+
+# EYE
+def test_fold_wraps_onto_two_ui():
+    time = np.arange(0, 10 * UI, 1e-12)
+    traces = measure.fold(time, np.sin(2 * np.pi * time / (2 * UI)), 2 * UI, 0.0)
+    assert len(traces) == 5
+    assert all(phase.max() < 2 * UI for phase, _ in traces)
+
+
+# SAMPLING MARGIN
+def test_sampling_margin_of_a_known_signal():
+    time = np.arange(0, 20 * UI, 1e-12)
+    symbols = prbs.symbols(SENT[:20])
+    slicer = 0.2 * symbols[np.minimum((time / UI).astype(int), 19)]
+    instants = (np.arange(20) + 0.5) * UI
+    thresholds = np.where(np.r_[1, symbols[:-1]] > 0, 0.03, -0.03)
+    margin = measure.sampling_margin_mv(time, slicer, instants, symbols, thresholds)
+    assert margin == pytest.approx(170, abs=0.1)
+    assert measure.sampling_margin_mv(time, slicer, instants, -symbols, thresholds) < -150
+
+
+def test_sampling_margin_needs_matching_inputs():
+    time = np.arange(0, 10 * UI, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.sampling_margin_mv(time, time, [UI, 2 * UI], [1], [0.0, 0.0])
+    with pytest.raises(MeasureError):
+        measure.sampling_margin_mv(time, time, [20 * UI], [1], [0.0])
