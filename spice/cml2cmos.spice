@@ -11,7 +11,7 @@ XMtfn fn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8
 * While inb holds the tail, the mirror gives it no current, so the tail and nb fall to vss and nb swings rail to rail.
 XMina na fn tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=1 ; low threshold leaves the tail its headroom
 XMinb nb fp tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=1
-XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=14 ; 14 units, 700 uA only while ina holds the tail
+XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=14 ; 14 units, 650 uA at 0.3 V drain (tail_unit.csv, tt), only while ina holds the tail
 XMlda na na vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 ; mirror load, passes the tail above the pair's drain
 XMldb nb na vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1
 
