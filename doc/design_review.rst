@@ -27,10 +27,10 @@ First review
      - blocks the lane
      - The CTLE has a calibration pair with both gates at the input common
        mode, which takes the tails while ``cal`` is high.
-     - ``bench/cal_residue.sp``: 800 mVppd PRBS7 on the pads with ``cal``
-       high, residue at the slicer input under 1 mV (datasheet, all four
-       corners). The logic bench cases with the far end sending through
-       calibration are pending with the logic.
+     - ``bench/cal_residue.sp`` with 800 mVppd PRBS7 on the pads and ``cal``
+       high: 0.04 to 0.28 mV at the slicer input over the four corners,
+       against 1 mV (datasheet). The logic bench cases with the far end
+       sending through calibration are pending with the logic.
    * - R2
      - Calibration counted ones over the whole word, half of which comes from
        the pinned half, so every slicer ends at a rail code.
@@ -38,17 +38,18 @@ First review
      - Only the bit positions of the half under test are counted. The
        deserialiser order is fixed: ``din[2i]`` even, ``din[2i+1]`` odd,
        ``din[0]`` oldest.
-     - The deserialiser order is held by ``bench/deser.sp`` and by the lane
-       bench's bit comparison. The logic bench case with known offsets is
-       pending with the logic.
+     - The deserialiser order is checked by ``bench/deser.sp`` (0 word
+       errors at every corner) and by the lane bench's bit comparison, whose
+       tests reject reversed bit order. The logic bench case with known
+       offsets is pending with the logic.
    * - R3
      - One force enable pinned both retiming latches, so the observed half's
        bits were constant and every slicer was flagged.
      - blocks the lane
      - ``force_en`` and ``force_val`` for each half (``cal_force`` in each
        ``dfe_half``).
-     - Pending: the logic bench check and a two-half transistor bench with one
-       half pinned.
+     - Pending: the logic bench check and a committed two-half transistor
+       bench with one half pinned (only development runs at tt so far).
    * - R4
      - The 100 nF coupling capacitors charged to the first bit at the
        operating point, so about half the ones decided wrong.
@@ -56,22 +57,25 @@ First review
      - The transmitter holds zero differential through the operating point and
        a 2 ns idle before the pattern.
      - The lane bench fails when the mean pad differential over the compared
-       bits exceeds 5 mV. ``tests/test_measure.py`` has a case starting on a
-       charged coupling that must fail.
+       bits exceeds 5 mV (0.01 to 0.31 mV in the four corner runs).
+       ``tests/test_measure.py`` and ``tests/test_lane_standin.py`` start a
+       case on a charged coupling, which must fail.
    * - R5
      - TG clocks through CMOS and latch clocks through CML spread by about
        170 ps over corners against a 30 ps window.
      - misses PRBS and agreement rows
      - A half's TG and latch clocks come from one CMOS node, the latch clocks
        through one ``ck2cml`` whose delay is the lead.
-     - ``bench/tg_lead.sp`` (lead 15 to 40 ps) and the lane bench's
-       ``lead_ps``, recorded in the datasheet.
+     - ``bench/tg_lead.sp``: 28.4 to 34.2 ps over the corners. The lane
+       bench's probe: 15.9 to 32.6 ps. The lane carries PRBS7 with no error at
+       all four corners.
    * - R6
      - One TG clock pair shared by both halves leaves no state with both
        halves off, so the odd hold node loads the even sample.
      - misses the agreement row
      - ``clk2cmos`` drives a complementary pair for each half with a gap.
-     - ``bench/tg_gap.sp``: no overlap and a hold-node change under 1%.
+     - ``bench/tg_gap.sp``: no overlap and a hold-node change of 0.22 to
+       0.44% at every corner.
    * - R7
      - The h1 search took the centre of an error-free range clipped by the
        code range, so an open eye set mid-scale.
@@ -86,21 +90,24 @@ First review
      - degrades margin and energy
      - The pair's sources return to a bias about one threshold below the CML
        low level, so only the device under the high output conducts.
-     - ``bench/discharge.sp`` at typical. The droop bench with and without the
-       pair is pending.
+     - ``bench/discharge.sp``: the device on the wrong side carries under
+       0.04% of the other's current at every corner. The droop bench with and
+       without the pair is pending.
    * - R9
      - DAC currents keep flowing through regeneration, so the threshold step
        is about twice current over gm and moves with corner.
      - degrades offset and eye
      - Both DACs are sized from the simulated step.
-     - ``bench/slicer_threshold.sp``: trim and h1 step and range at all four
-       corners (datasheet). The 24-sample offset run is pending.
+     - ``bench/slicer_threshold.sp``: trim step 2.40 to 2.56 mV and range at
+       least ±36 mV, h1 step 3.69 to 4.56 mV and range at least 110 mV, at
+       every corner (datasheet). The 24-sample offset run is pending.
    * - R10
      - A 200-bit lane leaves too few compared bits, and CI's CPU time needs
        counting.
      - degrades margin
      - The lane simulates 250 bits.
-     - The lane bench prints ``bits_compared`` and ``cpu_s``. The datasheet
+     - The lane bench prints ``bits_compared`` (192 to 208) and ``cpu_s``
+       (1544 to 1635 s a corner, over the plan's 250 s). The datasheet
        records each bench's CPU time.
 
 Second review
