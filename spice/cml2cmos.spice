@@ -19,4 +19,10 @@ XMldb nb na vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=1
 XMi1p out nb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1 ; dff input and wire
 XMi1n out nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 m=1 ; wide, balances the slower rise of nb
 
+* WIRE LOADS
+Cest_fp fp vss 2f ; wire estimate
+Cest_fn fn vss 2f ; wire estimate
+Cest_na na vss 2f ; wire estimate
+Cest_nb nb vss 2f ; wire estimate
+Cest_tail tail vss 1f ; wire estimate
 .ends cml2cmos

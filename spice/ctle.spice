@@ -30,4 +30,15 @@ XCcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pF, 8 ns filter on the c
 * LOADS
 XRlp vdd outp vss sky130_fd_pr__res_high_po w=2.85 l=1.2 m=1 ; 280 ohm, output common mode 1.40 V at tt
 XRln vdd outn vss sky130_fd_pr__res_high_po w=2.85 l=1.2 m=1
+
+* WIRE LOADS
+Cest_outp outp vss 10f ; wire estimate
+Cest_outn outn vss 10f ; wire estimate
+Cest_sa sa vss 5f ; wire estimate
+Cest_sb sb vss 5f ; wire estimate
+Cest_da da vss 4f ; wire estimate
+Cest_db db vss 4f ; wire estimate
+Cest_ta ta vss 3f ; wire estimate
+Cest_tb tb vss 3f ; wire estimate
+Cest_vcm vcm vss 2f ; wire estimate
 .ends ctle

@@ -19,4 +19,9 @@ XM9 nc y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 
 XM10 q s vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 m=1 ; 20 fF word line within 100 ps at ss
 XM11 q s vss vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 m=1
 
+* WIRE LOADS
+Cest_x x vss 0.5f ; wire estimate
+Cest_y y vss 0.5f ; wire estimate
+Cest_s s vss 0.5f ; wire estimate
+Cest_q q vss 1f ; wire estimate
 .ends dff

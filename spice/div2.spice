@@ -26,4 +26,9 @@ XM13 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218
 XM14 vdd ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 nf=1 ad=0.609 as=0.609 pd=4.78 ps=4.78 m=1 ; gate area of M2 and M4
 XM15 vss ckb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 m=1 ; gate area of M6 and M8
 
+* WIRE LOADS
+Cest_x x vss 0.5f ; wire estimate
+Cest_y y vss 0.5f ; wire estimate
+Cest_s s vss 0.5f ; wire estimate
+Cest_q q vss 1f ; wire estimate
 .ends div2

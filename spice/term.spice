@@ -6,4 +6,7 @@ XRtop vdd ctap vss sky130_fd_pr__res_high_po w=0.35 l=60 ; three equal units set
 XRbot1 ctap mid vss sky130_fd_pr__res_high_po w=0.35 l=60 ; lower two units of the divider
 XRbot2 mid vss vss sky130_fd_pr__res_high_po w=0.35 l=60
 XCtap ctap vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 1.8 pF, common-mode ground for the pads
+
+* WIRE LOADS
+Cest_ctap ctap vss 5f ; wire estimate
 .ends term

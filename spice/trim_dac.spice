@@ -30,4 +30,7 @@ XMd vdd vdd com vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 
 XMc com vbn mid vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=1 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 m=4 ; holds the sink near 60 mV drain, where tail_unit.csv (vd=0.05) falls from 21 uA at -40 C to 15 uA at ss_100C like the latch gain
 XMu mid vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=9 ; 9 units set the step, simulated on bench/slicer_threshold.sp
 
+* WIRE LOADS
+Cest_com com vss 3f ; wire estimate
+Cest_mid mid vss 2f ; wire estimate
 .ends trim_dac
