@@ -128,37 +128,37 @@ The figures are from the schematic.
    * - Energy per bit, pJ (``vdd`` and ``vddl``, clock path and
        deserialiser included)
      - 15.1
-     - 13.3
+     - 13.4
      - 13.5
-     - 16.6
+     - 16.7
      - 25 at tt
    * - Main cursor at the slicer input, mV
-     - 304
-     - 352
-     - 362
-     - 248
+     - 302
+     - 349
+     - 360
+     - 247
      - budget 150 at slow corners
    * - First post-cursor at the sampling phase, mV
-     - 12.5
-     - 1.7
-     - 7.1
-     - 24.3
+     - 13.4
+     - 2.5
+     - 9.3
+     - 24.9
      -
    * - Least distance from the threshold at the slicer input, mV
      - 249
-     - 282
-     - 321
+     - 278
+     - 317
      - 184
      -
    * - Bench clock to even TG close, ps
      - 358
-     - 433
+     - 434
      - 514
      - 286
      -
    * - TG lead, ps
      - 23.5
-     - 32.6
+     - 32.3
      - 28.5
      - 15.9
      - budget 15 to 40
@@ -194,16 +194,16 @@ the schematic. Budgets are the architecture's.
      - -0.82
      -
    * - CTLE gain at 1.5 GHz, dB (``ctle_ac``)
-     - 8.65
-     - 10.14
-     - 11.12
-     - 6.38
+     - 8.60
+     - 10.06
+     - 11.06
+     - 6.35
      -
    * - CTLE peak frequency, GHz (``ctle_ac``)
-     - 2.99
-     - 2.38
      - 2.82
-     - 3.77
+     - 2.24
+     - 2.82
+     - 3.56
      -
    * - CTLE output common mode, V (``ctle_ac``)
      - 1.40
@@ -218,10 +218,10 @@ the schematic. Budgets are the architecture's.
      - 2.89
      - 3.0
    * - Calibration residue at the slicer input, mV (``cal_residue``, R1)
-     - 0.056
-     - 0.277
-     - 0.073
-     - 0.037
+     - 0.051
+     - 0.260
+     - 0.066
+     - 0.035
      - 1
 
 .. list-table:: Clock path
@@ -363,14 +363,14 @@ the schematic. Budgets are the architecture's.
      - ff -40 °C
      - Budget
    * - cml2cmos delay, rise and fall, ps (``cml2cmos``)
-     - 91, 105
-     - **119, 127**
-     - **129, 134**
-     - 78, 87
+     - 96, 111
+     - **126, 135**
+     - **137, 145**
+     - 82, 91
      - about 120
    * - cml2cmos power, mW (``cml2cmos``)
      - 1.20
-     - 0.83
+     - 0.84
      - 0.67
      - 1.57
      - 1.5
@@ -381,10 +381,10 @@ the schematic. Budgets are the architecture's.
      - 0
      - 0
    * - Deserialiser power, mW (``deser``)
-     - 1.63
-     - 1.50
-     - 1.39
-     - 1.79
+     - 1.74
+     - 1.59
+     - 1.48
+     - 1.89
      - 6.0
 
 The figures in bold miss their budget. None of them is a row of the
@@ -396,7 +396,7 @@ Bench CPU time, one corner, from the development runs of each deck: term and
 CTLE AC under 1 s, calibration residue 6 s, clock path 40 s, TG gap 40 s,
 TG lead 20 s, latch clock-to-Q 45 s, discharge 3 s, two-half DFE 150 s, mux
 delay 4 s, slicer threshold 300 to 450 s, cml2cmos 1 s, deserialiser 90 to
-175 s. The lane bench takes 1544 to 1635 CPU s a corner,
+175 s. The lane bench takes 1481 to 1595 CPU s a corner,
 which covers four probe runs, the threshold deck and the 250-bit lane, against
 the plan's 250 s for the lane alone. CI runs the four corners in parallel.
 
@@ -449,5 +449,5 @@ are described in ``doc/latch_changes.md``.
   which no step inside both the step and range budgets survives.
 - **Deserialiser.** A 1.5 GHz shift register for each half with a parallel
   load at 187.5 MHz, timed from the falling edge of ``dck``, so that the load
-  edge lies half a period from every shift. It draws 1.6 mW at tt against a
+  edge lies half a period from every shift. It draws 1.7 mW at tt against a
   6 mW budget.

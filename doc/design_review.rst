@@ -28,7 +28,7 @@ First review
      - The CTLE has a calibration pair with both gates at the input common
        mode, which takes the tails while ``cal`` is high.
      - ``bench/cal_residue.sp`` with 800 mVppd PRBS7 on the pads and ``cal``
-       high: 0.04 to 0.28 mV at the slicer input over the four corners,
+       high: 0.04 to 0.26 mV at the slicer input over the four corners,
        against 1 mV (datasheet). The logic bench cases with the far end
        sending through calibration are pending with the logic.
    * - R2
@@ -67,7 +67,7 @@ First review
      - A half's TG and latch clocks come from one CMOS node, the latch clocks
        through one ``ck2cml`` whose delay is the lead.
      - ``bench/tg_lead.sp``: 28.4 to 34.2 ps over the corners. The lane
-       bench's probe: 15.9 to 32.6 ps. The lane carries PRBS7 with no error at
+       bench's probe: 15.9 to 32.3 ps. The lane carries PRBS7 with no error at
        all four corners.
    * - R6
      - One TG clock pair shared by both halves leaves no state with both
@@ -107,7 +107,7 @@ First review
      - degrades margin
      - The lane simulates 250 bits.
      - The lane bench prints ``bits_compared`` (192 to 208) and ``cpu_s``
-       (1544 to 1635 s a corner, over the plan's 250 s). The datasheet
+       (1481 to 1595 s a corner, over the plan's 250 s). The datasheet
        records each bench's CPU time.
 
 Second review

@@ -19,13 +19,13 @@ All figures below are from the transistor schematic (junction areas and estimate
 |---|---|---|---|---|---|
 | PRBS7 bit errors (lane) | 0 | 0 | 0 | 0 | 0 |
 | Bits compared (lane) | 192 | 208 | 192 | 192 | at least 127 |
-| Energy per bit, pJ (lane) | 15.1 | 13.3 | 13.5 | 16.6 | 25 at tt |
-| Main cursor at the slicer input, mV (lane probe) | 304 | 352 | 362 | 248 | budget 150 at slow corners |
-| Least distance from threshold at the slicer input, mV (lane) | 249 | 282 | 321 | 184 | |
-| h1 code, step in mV (lane) | 3, 3.90 | 0, 4.54 | 2, 3.98 | 7, 3.58 | |
-| TG lead over the latch clock edge, ps (lane probe) | 23.5 | 32.6 | 28.5 | 15.9 | budget 15 to 40 |
-| Calibration residue at the slicer input, mV (`cal_residue`) | 0.056 | 0.277 | 0.073 | 0.037 | budget 1 |
-| CPU time of the lane bench, s | 1573 | 1567 | 1544 | 1635 | |
+| Energy per bit, pJ (lane) | 15.1 | 13.4 | 13.5 | 16.7 | 25 at tt |
+| Main cursor at the slicer input, mV (lane probe) | 302 | 349 | 360 | 247 | budget 150 at slow corners |
+| Least distance from threshold at the slicer input, mV (lane) | 249 | 278 | 317 | 184 | |
+| h1 code, step in mV (lane) | 3, 3.90 | 1, 4.54 | 2, 3.98 | 7, 3.58 | |
+| TG lead over the latch clock edge, ps (lane probe) | 23.5 | 32.3 | 28.5 | 15.9 | budget 15 to 40 |
+| Calibration residue at the slicer input, mV (`cal_residue`) | 0.051 | 0.260 | 0.066 | 0.035 | budget 1 |
+| CPU time of the lane bench, s | 1498 | 1547 | 1481 | 1595 | |
 
 The trims were all at or within one step of mid-scale, because the schematic has no mismatch; the slicer offsets found by the threshold bench were under 1.4 mV. The block figures, each with its bench, are in `doc/datasheet.rst`, and the transistor eye at the slicer input at typical is `doc/eye_tt_27C_1v80.png`.
 
