@@ -1,0 +1,163 @@
+from collections import deque
+
+import numpy as np
+
+from model.frontend import HALVES, SLICERS, FrontEnd
+
+WORD_BITS = 16
+PRBS7_PERIOD = 127
+
+CODE_LIMITS = {"trim_ea": 31, "trim_eb": 31, "trim_oa": 31, "trim_ob": 31, "h1_e": 31, "h1_o": 31,
+               "shift": 127, "cal": 1, "force_en_e": 1, "force_val_e": 1, "force_en_o": 1, "force_val_o": 1}
+
+
+def prbs7(state, count):
+    """Bits of x^7 + x^6 + 1 from a non-zero 7-bit state, newest bit in bit 0 of the state."""
+    state &= 0x7F
+    if state == 0:
+        raise ValueError("PRBS7 state must be non-zero")
+    bits = np.empty(count, dtype=np.int8)
+    for k in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | new) & 0x7F
+        bits[k] = new
+    return bits
+
+
+def check_codes(codes):
+    """Codes as integers inside their ranges, or ValueError."""
+    checked = {}
+    for name, limit in CODE_LIMITS.items():
+        if name not in codes:
+            raise ValueError(f"code {name} missing")
+        value = codes[name]
+        if isinstance(value, bool):
+            value = int(value)
+        if not isinstance(value, (int, np.integer)) or not 0 <= value <= limit:
+            raise ValueError(f"code {name} = {value!r} outside 0..{limit}")
+        checked[name] = int(value)
+    return checked
+
+
+def cursor_matrix(front):
+    """Cursors of both halves padded to one length, row 0 even and row 1 odd."""
+    length = max(len(front.cursors_mv[half]) for half in HALVES)
+    matrix = np.zeros((2, length))
+    for row, half in enumerate(HALVES):
+        cursors = front.cursors_mv[half]
+        matrix[row, :len(cursors)] = cursors
+    return matrix
+
+
+def thresholds(front, codes, extra_offset_mv):
+    """Threshold of each slicer in mV for one set of codes."""
+    result = {}
+    for name in SLICERS:
+        h1 = codes["h1_e"] if name[0] == "e" else codes["h1_o"]
+        result[name] = (front.threshold_mv(name, codes["trim_" + name], h1, codes["shift"], bool(codes["cal"]))
+                        + extra_offset_mv.get(name, 0.0))
+    return result
+
+
+class Link:
+    """Far end, front end and deserialiser: the 16-bit words that the logic receives for its codes."""
+
+    def __init__(self, front, seed, far_end="prbs7", start_word=0, silent=False, extra_offset_mv=None):
+        if not isinstance(front, FrontEnd):
+            raise TypeError("front must be a FrontEnd record")
+        front.check()
+        if far_end != "prbs7":
+            raise ValueError(f"far end {far_end!r}: only prbs7 is modelled")
+        if int(start_word) < 0:
+            raise ValueError("start word must not be negative")
+        self.extra_offset_mv = {}
+        for name, value in (extra_offset_mv or {}).items():
+            if name not in SLICERS or not np.isfinite(value):
+                raise ValueError(f"extra offset {name} = {value!r}")
+            self.extra_offset_mv[name] = float(value)
+        self.front = front
+        self.rng = np.random.default_rng(seed)
+        self.period = prbs7(int(self.rng.integers(1, 128)), PRBS7_PERIOD)
+        self.start_bit = int(start_word) * WORD_BITS
+        self.silent = bool(silent)
+        self.cursors = cursor_matrix(front)
+        self.length = self.cursors.shape[1]
+        self.main_index = front.main_index
+        self.pending = deque()
+        self.previous = 0
+        self.words = 0
+        self.sent = []
+        self.symbols = np.zeros(0)
+
+    def extend_symbols(self, last):
+        """Symbols up to index last: 0 before the far end starts (or always when silent), +-1 after."""
+        if last < len(self.symbols):
+            return
+        index = np.arange(len(self.symbols), max(last + 1, len(self.symbols) + 4096))
+        new = np.zeros(len(index))
+        if not self.silent:
+            sending = index >= self.start_bit
+            new[sending] = 2.0 * self.period[(index[sending] - self.start_bit) % PRBS7_PERIOD] - 1.0
+        self.symbols = np.concatenate([self.symbols, new])
+
+    def slicer_inputs(self, first):
+        """Slicer input in mV of the 16 bits from bit index first, before noise."""
+        bits = first + np.arange(WORD_BITS)
+        self.extend_symbols(first + WORD_BITS - 1 + self.main_index)
+        index = bits[:, None] + self.main_index - np.arange(self.length)[None, :]
+        symbols = np.where(index >= 0, self.symbols[np.maximum(index, 0)], 0.0)
+        return (symbols * self.cursors[bits % 2]).sum(axis=1)
+
+    def next_word(self, codes):
+        """Next 16-bit din word for the codes given now, din[0] oldest and din[2i] even."""
+        self.pending.append(check_codes(codes))
+        while len(self.pending) > self.front.latency_words + 1:
+            self.pending.popleft()
+        codes = self.pending[0]
+
+        first = self.words * WORD_BITS
+        inputs = self.slicer_inputs(first)
+        noise = self.rng.normal(0.0, self.front.noise_mv_rms, WORD_BITS)
+        threshold = thresholds(self.front, codes, self.extra_offset_mv)
+        sent = self.symbols[first:first + WORD_BITS]
+        self.sent.append(int(sum(1 << k for k in range(WORD_BITS) if sent[k] > 0)))
+
+        word = 0
+        for k in range(WORD_BITS):
+            half = "e" if k % 2 == 0 else "o"
+            if codes["force_en_" + half]:
+                decision = codes["force_val_" + half]
+            else:
+                level = noise[k] if codes["cal"] else inputs[k] + noise[k]
+                decision = int(level > threshold[half + ("a" if self.previous else "b")])
+            word |= decision << k
+            self.previous = decision
+        self.words += 1
+        return word
+
+
+def window_codes(front, half, codes, extra_offset_mv=None):
+    """h1 codes of one half that decide every PRBS7 bit right, with no noise and a right select."""
+    codes = check_codes(codes)
+    row = HALVES.index(half)
+    cursors = cursor_matrix(front)[row]
+    length = len(cursors)
+    bits = prbs7(0x7F, 2 * PRBS7_PERIOD + 2 * length)
+    symbols = 2.0 * bits - 1.0
+    positions = np.arange(length, length + 2 * PRBS7_PERIOD)
+    positions = positions[positions % 2 == row]
+    index = positions[:, None] + front.main_index - np.arange(length)[None, :]
+    inputs = (symbols[index] * cursors).sum(axis=1)
+    ones = bits[positions] == 1
+    after_one = bits[positions - 1] == 1
+
+    extra = extra_offset_mv or {}
+    letter = half[0]
+    found = []
+    for code in range(32):
+        trial = dict(codes, **{"h1_" + letter: code, "cal": 0})
+        level = thresholds(front, trial, extra)
+        threshold = np.where(after_one, level[letter + "a"], level[letter + "b"])
+        if np.all((inputs > threshold) == ones):
+            found.append(code)
+    return found
