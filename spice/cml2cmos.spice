@@ -4,14 +4,14 @@
 * The vddl levels leave no room for a mirror load under an NMOS pair, so followers first move them down by about one threshold.
 XMfp vdd inp fp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1 ; low threshold, bootstrapped gate loads the latch little
 XMfn vdd inn fn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1
-XMtfp fp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; 2 units, sets the falling slew on the pair gates
-XMtfn fn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+XMtfp fp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 ; 2 units, sets the falling slew on the pair gates
+XMtfn fn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 
 * AMPLIFIER
 * While inb holds the tail, the mirror gives it no current, so the tail and nb fall to vss and nb swings rail to rail.
 XMina na fn tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=1 ; low threshold leaves the tail its headroom
 XMinb nb fp tail vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 m=1
-XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=14 ; 14 units, 650 uA at 0.3 V drain (tail_unit.csv, tt), only while ina holds the tail
+XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=14 mult=14 ; 14 units, 650 uA at 0.3 V drain (tail_unit.csv, tt), only while ina holds the tail
 XMlda na na vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1 ; mirror load, passes the tail above the pair's drain
 XMldb nb na vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=1
 

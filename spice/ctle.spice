@@ -1,7 +1,7 @@
 .subckt ctle inp inn cal calb outp outn vdd vss vbn
 * SPLIT TAILS
-XMta ta vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=30 ; 1.42 mA a side at 0.41 V drain (tail_unit.csv), 3 mA in all
-XMtb tb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=30
+XMta ta vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=30 mult=30 ; 1.42 mA a side at 0.41 V drain (tail_unit.csv), 3 mA in all
+XMtb tb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=30 mult=30
 
 * TAIL STEERING
 XMsa sa calb ta vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=1 ; 35 mV drop, leaves the tail 0.29 V at ss_m40C

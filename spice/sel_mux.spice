@@ -3,8 +3,8 @@
 * SELECT LEVEL SHIFT
 XMfp vddl sp ssp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 ; shifts the select down by about 0.8 V so that the select pair fits under the data pairs; lvt keeps the tail at 0.11 V or more at ss_m40C_1v71
 XMfn vddl sn ssn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=1 ; matches XMfp
-XMkp ssp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; 100 uA, the falling follower edge into the select gates sets the select delay
-XMkn ssn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; matches XMkp
+XMkp ssp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 ; 100 uA, the falling follower edge into the select gates sets the select delay
+XMkn ssn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 ; matches XMkp
 
 * SELECT PAIR
 XMsa ca ssp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=1 ; wide lvt, Vgs small enough to leave the tail headroom
@@ -17,7 +17,7 @@ XMbp yn bp cb vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24
 XMbn yp bn cb vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=1
 
 * TAIL AND LOADS
-XMt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 ; 0.6 mA, tail_unit.csv ss_m40C_1v71 row vd=0.1 gives 34 uA a unit at the worst headroom
+XMt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12 ; 0.6 mA, tail_unit.csv ss_m40C_1v71 row vd=0.1 gives 34 uA a unit at the worst headroom
 XRp vddl yp vss sky130_fd_pr__res_high_po w=1.41 l=1.8 ; 0.33 to 0.39 V swing over the corners
 XRn vddl yn vss sky130_fd_pr__res_high_po w=1.41 l=1.8
 Cest_yp yp vss 5f ; wire estimate
