@@ -3,6 +3,7 @@
 + trim_oa4 trim_oa3 trim_oa2 trim_oa1 trim_oa0 trim_ob4 trim_ob3 trim_ob2 trim_ob1 trim_ob0
 + h1_e4 h1_e3 h1_e2 h1_e1 h1_e0 h1_o4 h1_o3 h1_o2 h1_o1 h1_o0
 + cal force_en_e force_val_e force_en_o force_val_o
++ shift6 shift5 shift4 shift3 shift2 shift1 shift0
 + dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + clk187 clk94 vdd vddl vss
 
@@ -10,6 +11,7 @@
 xterm padp padn vdd vss term
 xbias iref vdd vss vbn bias
 xctle padp padn cal calb slp sln vdd vss vbn ctle
+xshift shift6 shift5 shift4 shift3 shift2 shift1 shift0 slp sln vdd vss vbn shift_dac
 
 * calibration enable complement
 XMcalp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
@@ -38,6 +40,8 @@ xdeser date dato dck dckb
 * WIRE ESTIMATES
 Cest_slp slp vss 20f
 Cest_sln sln vss 20f
+Cest_slp_shift slp vss 4f ; wire estimate, stub to the shift DAC
+Cest_sln_shift sln vss 4f ; wire estimate, stub to the shift DAC
 Cest_qep qep vss 10f
 Cest_qen qen vss 10f
 Cest_qop qop vss 10f
