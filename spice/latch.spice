@@ -1,4 +1,6 @@
 .subckt latch dp dn ckp ckn tg tgb qp qn vddl vss vbn
+* Devices with m above 1 repeat it as mult. The kit divides a device's mismatch by mult alone, so without
+* it every finger of a device would share one draw with the spread of a single finger.
 
 * INPUT ISOLATION
 XMtgp1 dp tgb gp vddl sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=1 ; PMOS sets the close at the 1.45 V CTLE common mode, 12 um keeps the gate RC under 10 ps for the retiming setup
@@ -7,24 +9,24 @@ XMtgp2 dn tgb gn vddl sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 p
 XMtgn2 dn tg gn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
 
 * INPUT PAIR
-XMin1 qn gp trk vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 ; lvt leaves 0.37 V across the clock pair at ss_m40C_1v71
-XMin2 qp gn trk vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3
+XMin1 qn gp trk vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3 ; lvt leaves 0.37 V across the clock pair at ss_m40C_1v71
+XMin2 qp gn trk vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 
 * REGENERATION PAIR
-XMrg1 qn qp rgn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 ; lvt, best clock-to-Q of 3 to 7 fingers with the DAC and mux loads
-XMrg2 qp qn rgn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6
+XMrg1 qn qp rgn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6 ; lvt, best clock-to-Q of 3 to 7 fingers with the DAC and mux loads
+XMrg2 qp qn rgn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=6 mult=6
 
 * CLOCK PAIR AND TAIL
-XMck1 trk ckn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 ; lvt, 1 mA with the tail at 0.25 V from a 1.23 V clock high at ss_m40C_1v71
-XMck2 rgn ckp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=22 ; 22 units, 1.0 mA with 45 uA a unit at 0.25 V (tables/CORNER/tail_unit.csv)
+XMck1 trk ckn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 ; lvt, 1 mA with the tail at 0.25 V from a 1.23 V clock high at ss_m40C_1v71
+XMck2 rgn ckp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+XMtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=22 mult=22 ; 22 units, 1.0 mA with 45 uA a unit at 0.25 V (tables/CORNER/tail_unit.csv)
 
 * DISCHARGE PAIR
 XMdis1 qp qn dsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 ; cross-coupled, lvt for gm at 0.1 mA a side
 XMdis2 qn qp dsrc vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
 XMds1 dsrc ckp dtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1 ; steers the discharge tail into the pair only while regenerating
 XMds2 vddl ckn dtail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=1
-XMdt dtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 ; 4 units, 0.2 mA, kept inside the discharge energy line
+XMdt dtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 ; 4 units, 0.2 mA, kept inside the discharge energy line
 
 * LOADS
 XRp vddl qp vss sky130_fd_pr__res_high_po w=2.85 l=2.2 ; about 390 ohm with heads, 0.45 V swing with the discharge current
