@@ -17,9 +17,9 @@ XMbp yn bp cb vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24
 XMbn yp bn cb vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=1
 
 * TAIL AND LOADS
-XMt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=12 mult=12 ; 0.6 mA, tail_unit.csv ss_m40C_1v71 row vd=0.1 gives 34 uA a unit at the worst headroom
-XRp vddl yp vss sky130_fd_pr__res_high_po w=1.41 l=1.8 ; 0.33 to 0.39 V swing over the corners
-XRn vddl yn vss sky130_fd_pr__res_high_po w=1.41 l=1.8
+XMt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=18 mult=18 ; 0.9 mA with loads at 2/3, so the output settles in time for the retiming latch at ss_100C_1v71; at ss_m40C_1v71 the tail sits near 0.09 V and gives 0.58 mA
+XRp vddl yp vss sky130_fd_pr__res_high_po w=2.85 l=2.78 ; about 535 ohm at ss_100C_1v71 with heads counted, 0.29 to 0.37 V swing over the corners
+XRn vddl yn vss sky130_fd_pr__res_high_po w=2.85 l=2.78
 Cest_yp yp vss 5f ; wire estimate
 Cest_yn yn vss 5f ; wire estimate
 
