@@ -137,12 +137,18 @@ XMlevelx level gatex vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=
 
 * STEERING
 * Above code 64 the sink pulls outp down and the sources push outn up, below it the reverse.
+* At code 64 every switch on an output side is open and the sink, copy and level nodes are tied to a rail.
+* Left to leakage, these nodes follow the output swing through devices at the edge of conduction, which slows
+* every transient of the front end.
 XMsink_p outp up sink vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3 ; lvt with its gate at vdd leaves the units 0.7 V of drain at ss_m40C_1v71 full scale, about 6 fF on the output
 XMsink_n outn b6n sink vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 XMcopy_n gate_n b6 copy vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=1 ; under 0.1 V at ss_m40C_1v71 full scale, where the gate node sits near 0.7 V
 XMcopy_p gate_p b6n copy vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=1
-XMlevel_n follow_n b6 level vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 ; carries a quarter of the copy current
+XMlevel_n follow_n up level vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 ; carries a quarter of the copy current
 XMlevel_p follow_p b6n level vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+XMsink_off sink idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; holds the node against switch leakage only, near where it floated before
+XMcopy_off copy active vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; at the gate node's level, so closing a copy switch shares no charge with it
+XMlevel_off level idle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; minimum size, holds the node against leakage only
 
 * SOURCES
 * The sources run in triode (0.2 V across them at full scale, ss_m40C_1v71), so each output source copies a
@@ -154,11 +160,13 @@ XMreplica_n mirror_n gate_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.35 nf=
 XMcascode_n gate_n follow_n mirror_n vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8 ; saturated with 0.7 V to spare, keeps the level node above 0.5 V
 XMfollow_n follow_n follow_n outn vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2 ; a quarter of the cascode at a quarter of its current, about 5 fF on the output
 XMhold_n gate_n vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; weak pull-up turns the sources off at code 64, under 1 uA otherwise
+XMrest_n gate_n active vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 ; firm pull-up at code 64 only, so the output swing coupled through the source does not move the gate
 XMsource_p outp gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.35 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 m=10 mult=10
 XMreplica_p mirror_p gate_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.35 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38 m=8 mult=8
 XMcascode_p gate_p follow_p mirror_p vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 mult=8
 XMfollow_p follow_p follow_p outp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2
 XMhold_p gate_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
+XMrest_p gate_p active vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
 
 * WIRE LOADS
 Cest_sink sink vss 4f ; wire estimate
