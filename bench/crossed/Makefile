@@ -1,0 +1,4 @@
+.PHONY: crossed
+
+crossed:
+	bash run.sh
