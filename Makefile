@@ -3,12 +3,15 @@ SHELL := /bin/bash
 
 PYTHON ?= python3
 CORNER ?= tt_27C_1v80
+SLOW_CORNER ?= ss_m40C_1v71
 CORNERS := tt_27C_1v80 ss_100C_1v71 ss_m40C_1v71 ff_m40C_1v89
+JOBS ?= $(shell nproc)
 
-BENCHES := ctle_ac cal_residue clock_path tg_gap tg_lead latch_tcq discharge dfe_pair mux_delay \
-	slicer_threshold cml2cmos deser
+# Every deck bench of the lane configuration, for the datasheet.
+BENCHES ?= $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in \
+	tomllib.load(open('signoff/lane.toml', 'rb'))['bench'] if 'deck' in b))")
 
-.PHONY: all setup build channel tables lane benches check signoff clean
+.PHONY: all setup build channel tables model lane benches frontends check signoff clean
 
 all: build
 
@@ -27,24 +30,41 @@ tables:
 	  signoff sim signoff/lane.toml tables --corner $$corner || exit 1; \
 	done
 
+model: build
+	signoff sim signoff/lane.toml model --corner $(SLOW_CORNER) --out build/runs/model
+	cp build/runs/model/spec/model/$(SLOW_CORNER)/bathtub.png doc/bathtub_$(SLOW_CORNER).png
+	cp build/runs/model/spec/model/$(SLOW_CORNER)/training.png doc/training_$(SLOW_CORNER).png
+
 lane: build
-	signoff sim signoff/lane.toml lane --corner $(CORNER)
-	cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png
+	signoff sim signoff/lane.toml lane --corner $(CORNER) --out build/runs/lane
+	cp build/runs/lane/spec/lane/$(CORNER)/eye.png doc/eye_$(CORNER).png
 
 benches:
 	mkdir -p build/benches
 	for bench in $(BENCHES); do \
-	  signoff sim signoff/lane.toml $$bench --corner $(CORNER) | tee build/benches/$$bench.$(CORNER).txt || exit 1; \
+	  signoff sim signoff/lane.toml $$bench --corner $(CORNER) --out build/runs/$$bench \
+	    | tee build/benches/$$bench.$(CORNER).txt || exit 1; \
 	done
 
+# The logic bench's front-end records, one a corner, from the model bench's block decks.
+frontends: build
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/lane.toml frontend --corner $$corner --out build/runs/frontend.$$corner || exit 1; \
+	done
+
+# pytest exits 5 when it collects no test, which is a failure here.
 check: build
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests; status=$$?; \
+	if [ $$status -eq 5 ]; then echo "check: pytest collected no tests"; fi; \
+	exit $$status
 
 signoff: build
+	status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	  signoff run -j $(JOBS) $$config || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,47 +1,52 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
 import re
 import resource
 import subprocess
 import sys
 import time as clock
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "bench"), str(ROOT)]
 
 import measure  # noqa: E402
 import prbs  # noqa: E402
 from measure import MeasureError  # noqa: E402
+from model import blocks, build, eye  # noqa: E402
+from model.frontend import SHIFT_ZERO, FrontEnd, FrontEndError  # noqa: E402
 
 UI = prbs.UI
 PERIOD = 2 * UI
 IDLE = 3e-9                  # zero differential after the operating point
 BITS = 250
 SEED = 0x7F
-PROBE_SPAN = 6e-9            # after the probe pulse
+TRAINING_SEED = 1
+TRAINING_MINUTES = 10
 PAD_MEAN_LIMIT_MV = 5.0
 PAD_MEMORY = 40              # bits of channel tail fitted out of the pad mean
-MAX_STEP = "5p"
-SETTLED_EDGES = 3
-SETTLED_SPREAD = 10e-12
+MAX_STEP = "10p"             # against 5 ps, moves the slicer input by 2.2 mV at most and saves a third of the CPU
 
+CONFIG = "signoff/lane.toml"
+BLOCK_DECKS = ["ctle_response", "latch_noise", "clock_path", "tg_lead", "latch_tcq", "dac_steps", "droop"]
 HIERARCHY = ["spice/dfe_half.spice", "spice/deser.spice", "spice/rx_lane.spice"]
 STAND_IN = "tests/stand_ins/rx_lane_behavioural.spice"
 PARTS = ["bench/parts/transmitter.spice", "bench/parts/rx_pad.spice", "bench/parts/package.spice",
          "bench/parts/bench_clock.spice"]
 CHANNEL = "build/channel/channel.spice"
-THRESHOLD_DECK = "bench/slicer_threshold.sp"
-STAND_IN_THRESHOLD_DECK = "tests/stand_ins/slicer_threshold_behavioural.sp"
+TRAINING = "tb/train.py"
 
-CODE_PORTS = ["trim_ea", "trim_eb", "trim_oa", "trim_ob", "h1_e", "h1_o"]
-PROBES = {
-    "slp": "v(xrx.slp)", "sln": "v(xrx.sln)", "padp": "v(padp)", "padn": "v(padn)",
-    "ckinp": "v(ckinp)", "ckinn": "v(ckinn)", "tgeb": "v(xrx.tgeb)", "tgob": "v(xrx.tgob)",
-    "ckp": "v(xrx.xeven.ckp)", "ckn": "v(xrx.xeven.ckn)",
-}
+# Each deck runs as signoff runs a deck bench: one thread, HSPICE-compatible parameters.
+SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+CODE_BUSES = ["trim_ea", "trim_eb", "trim_oa", "trim_ob", "h1_e", "h1_o", "shift"]
+CODE_PORT = re.compile(r"(trim_ea|trim_eb|trim_oa|trim_ob|h1_e|h1_o|shift)(\d)$")
+HELD_LOW = ["cal", "force_en_e", "force_val_e", "force_en_o", "force_val_o"]
 
 
 class BenchError(RuntimeError):
@@ -50,12 +55,14 @@ class BenchError(RuntimeError):
 
 # SETTINGS
 def settings(args):
-    root = Path.cwd()
     run_dir = Path(os.environ.get("SIGNOFF_DIR") or args.dir or "")
     if not str(run_dir) or str(run_dir) == ".":
         raise BenchError("SIGNOFF_DIR is not set")
+    run_dir = run_dir.resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    config = {"dir": run_dir, "decks": run_dir / "decks", "vdd": vdd, "corner": os.environ.get("SIGNOFF_CORNER", ""),
+              "jobs": args.jobs}
 
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -63,40 +70,234 @@ def settings(args):
         if not header:
             header = run_dir / "stand_in_header.spice"
             header.write_text(f".param vdd={vdd}\n")
-        cells = [STAND_IN]
-        threshold_deck = STAND_IN_THRESHOLD_DECK
+        cells = [Path(header), ROOT / STAND_IN]
+        config["netlist"] = None
     else:
         if not header or not netlist:
             raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        cells = [netlist] + HIERARCHY
-        threshold_deck = THRESHOLD_DECK
-
-    includes = [Path(header)] + [Path(name) for name in cells + PARTS + [CHANNEL]]
-    includes = [path if path.is_absolute() else root / path for path in includes]
-    for path in includes + [root / threshold_deck]:
+        cells = [Path(header), Path(netlist)] + [ROOT / name for name in HIERARCHY]
+        config["netlist"] = Path(netlist)
+    config["header"] = Path(header)
+    config["lane_includes"] = cells + [ROOT / name for name in PARTS + [CHANNEL]]
+    needed = config["lane_includes"] if args.bench == "lane" else cells
+    for path in needed:
         if not path.is_file():
             raise BenchError(f"missing {path}")
-    return {"root": root, "dir": run_dir, "vdd": vdd, "includes": includes,
-            "threshold_deck": root / threshold_deck, "corner": os.environ.get("SIGNOFF_CORNER", "")}
+    return config
 
 
-# DECKS
-def code_sources(codes):
+def bench_entries():
+    """[[bench]] entries of the lane configuration by deck path, for their may_fail lists."""
+    path = ROOT / CONFIG
+    try:
+        entries = tomllib.loads(path.read_text()).get("bench", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    return {entry["deck"]: entry for entry in entries if "deck" in entry}
+
+
+# BLOCK DECKS
+def subcircuits(path):
+    return {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", Path(path).read_text(),
+                                                 re.IGNORECASE | re.MULTILINE)}
+
+
+def block_deck(config, name):
+    """A bench deck behind the corner's header and netlist, with its relative includes made absolute.
+
+    An include of a cell that the netlist already holds is dropped, as signoff drops a deck's own
+    copies of the cells.
+    """
+    path = ROOT / "bench" / f"{name}.sp"
+    if not path.is_file():
+        raise BenchError(f"missing block deck {path}")
+    body = path.read_text().splitlines()
+    held = subcircuits(config["netlist"])
+    text = [body[0], f".include {config['header']}", f".include {config['netlist']}"]
+    for line in body[1:]:
+        found = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+        if found:
+            target = Path(found.group(1).strip("'\""))
+            if not target.is_absolute():
+                target = ROOT / target
+            if not target.is_file():
+                raise BenchError(f"{path.name}: missing include {target}")
+            defined = subcircuits(target)
+            if defined and defined <= held:
+                continue
+            line = f".include {target}"
+        elif re.match(r"\s*\.lib\s", line, re.IGNORECASE):
+            raise BenchError(f"{path.name}: a deck takes its models from the corner header, not from .lib")
+        text.append(line)
+    return name, "\n".join(text) + "\n"
+
+
+def run_decks(folder, decks, jobs):
+    """Run (name, text) decks in folder, jobs at a time; the logs by name."""
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    pending = list(decks)
+    running = []
+    logs = {}
+    try:
+        while pending or running:
+            while pending and len(running) < jobs:
+                name, text = pending.pop(0)
+                (folder / f"{name}.sp").write_text(text)
+                log = open(folder / f"{name}.log", "w")
+                process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                           stderr=subprocess.STDOUT)
+                running.append((name, process, log))
+            name, process, log = running.pop(0)
+            process.wait()
+            log.close()
+            logs[name] = (folder / f"{name}.log").read_text(errors="replace")
+            if process.returncode:
+                raise BenchError(f"{name}: ngspice exited with {process.returncode}, see {folder / name}.log")
+    finally:
+        for _, process, log in running:
+            process.kill()
+            process.wait()
+            log.close()
+    return logs
+
+
+def run_block_decks(config):
+    """Every block deck at the corner; a deck whose log shows an error or an unexpected failed measure fails."""
+    entries = bench_entries()
+    logs = run_decks(config["decks"], [block_deck(config, name) for name in BLOCK_DECKS], config["jobs"])
+    for name in BLOCK_DECKS:
+        may_fail = entries.get(f"bench/{name}.sp", {}).get("may_fail", [])
+        try:
+            measure.deck_figures(logs[name], may_fail)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+
+
+# MODEL
+def corner_model(config):
+    try:
+        figures = blocks.read_deck_figures(config["decks"], build.NEEDED)
+        return build.build_model(config["corner"], config["decks"] / "ctle_response.txt", figures)
+    except ValueError as error:
+        raise MeasureError(f"model: {error}") from None
+
+
+def slicer_names(levels, index):
+    """Slicer that decides each bit: its half by the bit's parity, A after a one and B after a zero."""
+    return [("e" if n % 2 == 0 else "o") + ("a" if levels[n - 1] > 0 else "b") for n in index]
+
+
+def thresholds_mv(front, codes, levels, index):
+    return np.array([front.threshold_mv(slicer, codes[f"trim_{slicer}"], codes[f"h1_{slicer[0]}"], codes["shift"])
+                     for slicer in slicer_names(levels, index)])
+
+
+def model_margin_mv(front, codes, levels, index):
+    return eye.sampling_margin_mv(front, levels, index, codes, even_first=True)
+
+
+# TRAINING
+def train(config, front):
+    folder = config["dir"] / "training"
+    folder.mkdir(exist_ok=True)
+    record = folder / "frontend.json"
+    front.to_json(record)
+    command = [sys.executable, str(ROOT / TRAINING), "--frontend", str(record), "--out", str(folder),
+               "--seed", str(TRAINING_SEED)]
+    with open(folder / "train.log", "w") as log:
+        try:
+            done = subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT,
+                                  timeout=TRAINING_MINUTES * 60)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"training did not finish in {TRAINING_MINUTES} minutes") from None
+    if done.returncode:
+        raise BenchError(f"training could not run (exit {done.returncode}), see {folder / 'train.log'}")
+    return read_codes(folder / "codes.json"), folder / "trace.csv"
+
+
+def read_codes(path):
+    """Trained codes and status from the training's codes.json."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise MeasureError(f"training result {path}: {error}") from None
+    names = ["trim_ea", "trim_eb", "trim_oa", "trim_ob", "h1_e", "h1_o"]
+    limits = {name: 31 for name in names} | {"shift_e": 127, "shift_o": 127}
+    codes = {}
+    for name, top in limits.items():
+        value = record.get(name)
+        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value <= top:
+            raise MeasureError(f"training result {path}: {name} is {value!r}, not a code from 0 to {top}")
+        codes[name] = value
+    for name in ["train_done", "train_fail"]:
+        if record.get(name) not in (0, 1):
+            raise MeasureError(f"training result {path}: {name} is {record.get(name)!r}")
+        codes[name] = record[name]
+    training_us = record.get("training_us")
+    if not isinstance(training_us, (int, float)) or not np.isfinite(training_us) or training_us <= 0:
+        raise MeasureError(f"training result {path}: training_us is {training_us!r}")
+    codes["training_us"] = float(training_us)
+    codes["cause"] = int(record.get("cause", 0))
+    codes["shift"] = SHIFT_ZERO
+    return codes
+
+
+def plot_trace(path, trace):
+    """Trim, h1 and shift codes against time from the training trace."""
+    table = measure.read_csv_table(trace, ["time_us", "trim_ea", "trim_eb", "trim_oa", "trim_ob", "h1_e", "h1_o",
+                                           "shift"])
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (codes, shift) = plt.subplots(2, 1, sharex=True, figsize=(5.0, 3.6), dpi=90)
+    for name in ["trim_ea", "trim_eb", "trim_oa", "trim_ob", "h1_e", "h1_o"]:
+        codes.step(table["time_us"], table[name], where="post", linewidth=0.9, label=name)
+    codes.set_ylabel("code")
+    codes.legend(fontsize=6, ncol=6, loc="lower center", bbox_to_anchor=(0.5, 1.0), frameon=False)
+    shift.step(table["time_us"], table["shift"] - SHIFT_ZERO, where="post", color="black", linewidth=0.9)
+    shift.set_ylabel("shift code - 64")
+    shift.set_xlabel("time (us)")
+    for axes in (codes, shift):
+        axes.grid(True, alpha=0.4)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+# LANE DECK
+def lane_ports(path):
+    text = Path(path).read_text()
+    found = re.search(r"^\s*\.subckt\s+rx_lane\s+(.*?)(?=^\s*[^+\s])", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not found:
+        raise BenchError(f"{path}: no rx_lane subcircuit")
+    return found.group(1).replace("+", " ").split()
+
+
+def code_sources(ports, codes):
+    """A source for each code and control port: code bits from codes (shift too), the controls low."""
     lines = []
-    for port in CODE_PORTS:
-        for bit in range(5):
-            level = "{vdd}" if codes[port] >> bit & 1 else "0"
-            lines.append(f"v{port}{bit} {port}{bit} 0 {level}")
-    for name in ["cal", "force_en_e", "force_val_e", "force_en_o", "force_val_o"]:
-        lines.append(f"v{name} {name} 0 0")
+    for port in ports:
+        bus = CODE_PORT.match(port)
+        if bus:
+            level = "{vdd}" if codes[bus.group(1)] >> int(bus.group(2)) & 1 else "0"
+            lines.append(f"v{port} {port} 0 {level}")
+        elif port in HELD_LOW:
+            lines.append(f"v{port} {port} 0 0")
+    width = {bus: sum(1 for port in ports if re.fullmatch(rf"{bus}\d", port)) for bus in CODE_BUSES}
+    for bus, bits in width.items():
+        if bits and codes[bus] >> bits:
+            raise BenchError(f"{bus} code {codes[bus]} does not fit {bits} bits")
     return lines
 
 
 def lane_deck(config, title, levels, stop, phase, codes, probes, hold=0.0):
-    code_nodes = " ".join(f"{port}{bit}" for port in CODE_PORTS for bit in range(4, -1, -1))
-    outputs = " ".join(f"dout{k}" for k in range(15, -1, -1))
+    rx_lane = config["lane_includes"][1] if config["netlist"] is None else ROOT / HIERARCHY[-1]
+    ports = lane_ports(rx_lane)
+    nodes = ["0" if port == "vss" else port for port in ports]
     lines = [title]
-    lines += [f".include {path}" for path in config["includes"]]
+    lines += [f".include {path}" for path in config["lane_includes"]]
     lines += [
         "",
         "* SUPPLIES AND BIAS",
@@ -113,10 +314,9 @@ def lane_deck(config, title, levels, stop, phase, codes, probes, hold=0.0):
         "xpad linep linen padp padn rx_pad",
         "",
         "* CODES",
-        *code_sources(codes),
+        *code_sources(ports, codes),
         "",
-        f"xrx padp padn ckinp ckinn iref {code_nodes} cal force_en_e force_val_e force_en_o force_val_o",
-        f"+ {outputs} clk187 clk94 vdd vddl 0 rx_lane",
+        "xrx " + " ".join(nodes) + " rx_lane",
         "",
         f".save {' '.join(probes.values())}",
         f".tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP}",
@@ -127,262 +327,135 @@ def lane_deck(config, title, levels, stop, phase, codes, probes, hold=0.0):
     ]
     for name, expression in probes.items():
         lines.append(f"let {name} = {expression}")
-    lines += [f"wrdata {title.split()[0]}.txt {' '.join(probes)}", ".endc", ".end", ""]
+    lines += [f"wrdata {title}.txt {' '.join(probes)}", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def run_decks(config, decks, jobs):
-    """Run (name, text) decks in the run folder, jobs at a time; fail on any simulation error."""
-    pending = list(decks)
-    running = []
-    try:
-        while pending or running:
-            while pending and len(running) < jobs:
-                name, text = pending.pop(0)
-                deck = config["dir"] / f"{name}.sp"
-                deck.write_text(text)
-                with open(config["dir"] / f"{name}.log", "w") as log:
-                    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=config["dir"], stdout=log,
-                                               stderr=subprocess.STDOUT)
-                running.append((name, process))
-            name, process = running.pop(0)
-            process.wait()
-            text = (config["dir"] / f"{name}.log").read_text(errors="replace")
-            failed = re.search(r"^\s*error|timestep too small|simulation\(s\) aborted|fatal", text,
-                               re.IGNORECASE | re.MULTILINE)
-            if process.returncode or failed:
-                raise BenchError(f"{name}: ngspice failed, see {config['dir'] / (name + '.log')}")
-    finally:
-        for _, process in running:
-            process.kill()
-            process.wait()
+def clock_phase(centre, delay):
+    """Bench clock delay that puts the even TG close centre after the launch of an even bit."""
+    return (IDLE + centre - delay - prbs.EDGE / 2) % PERIOD
 
 
-# THRESHOLD STEPS
-def threshold_deck(config):
-    body = config["threshold_deck"].read_text().splitlines()
-    cells = config["includes"][:-len(PARTS) - 1]
-    text = [body[0]] + [f".include {path}" for path in cells]
-    for line in body[1:]:
-        found = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-        if found and not Path(found.group(1)).is_absolute():
-            path = config["root"] / found.group(1)
-            if path in cells:
-                continue
-            line = f".include {path}"
-        text.append(line)
-    return "threshold", "\n".join(text) + "\n"
+# STAGES
+class Stopwatch:
+    def __init__(self):
+        self.stages = {}
+        self.start = self.mark = self.now()
+
+    @staticmethod
+    def now():
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return clock.process_time() + children.ru_utime + children.ru_stime
+
+    def lap(self, name):
+        now = self.now()
+        self.stages[name] = now - self.mark
+        self.mark = now
 
 
-def read_thresholds(config):
-    """Slicer A and B thresholds in mV against (trim, h1) from the slicer threshold deck's job lines."""
-    text = (config["dir"] / "threshold.log").read_text(errors="replace")
-    if "search failed" in text:
-        raise MeasureError("slicer threshold deck: a threshold search failed")
-    found = re.findall(r"code trim (\S+) h1 (\S+) threshold_a_mv (\S+) threshold_b_mv (\S+)", text)
-    table = {}
-    for trim, h1, slicer_a, slicer_b in found:
-        table[(round(float(trim)), round(float(h1)))] = (float(slicer_a), float(slicer_b))
-    needed = [(16, 0), (0, 0), (31, 0), (16, 31)]
-    missing = [point for point in needed if point not in table]
-    if missing:
-        raise MeasureError(f"slicer threshold deck: no threshold at (trim, h1) {missing}")
-    return table
+def model_bench(config, args, watch):
+    """Block decks, model, training on the model and eye; its figures and what the lane stage needs."""
+    run_block_decks(config)
+    watch.lap("decks")
 
+    model = corner_model(config)
+    front = model.front
+    watch.lap("model")
+    if args.frontend_out:
+        front.notes["generated"] = ("written by bench/lane.py model --frontend-out through signoff sim at this "
+                                    "corner (make frontends), from the schematic block decks; do not edit")
+        front.to_json(args.frontend_out)
+        return {"main_cursor_mv": front.cursors_mv["even"][front.main_index]}, None
 
-def codes_from_thresholds(table, h1_mv):
-    """Trim codes that null each slicer's offset and the h1 code nearest h1_mv, with the steps used."""
-    offsets = np.array(table[(16, 0)])
-    trim_steps = (np.array(table[(31, 0)]) - np.array(table[(0, 0)])) / 31
-    h1_steps = np.abs(np.array(table[(16, 31)]) - offsets) / 31
-    if np.any(trim_steps <= 0) or np.any(h1_steps <= 0):
-        raise MeasureError(f"threshold steps not positive (trim {trim_steps} mV, h1 {h1_steps} mV)")
-    trims = [int(np.clip(16 - round(offset / step), 0, 31)) for offset, step in zip(offsets, trim_steps)]
-    h1_step = float(np.mean(h1_steps))
-    h1_code = int(np.clip(round(h1_mv / h1_step), 0, 31))
-    codes = {"trim_ea": trims[0], "trim_oa": trims[0], "trim_eb": trims[1], "trim_ob": trims[1],
-             "h1_e": h1_code, "h1_o": h1_code}
-    thresholds = offsets + (np.array(trims) - 16) * trim_steps + np.array([1, -1]) * h1_code * h1_steps
-    steps = {"offset_a_mv": offsets[0], "offset_b_mv": offsets[1], "trim_step_mv": float(np.mean(trim_steps)),
-             "h1_step_mv": h1_step, "threshold_a_mv": thresholds[0], "threshold_b_mv": thresholds[1]}
-    return codes, steps
+    codes, trace = train(config, front)
+    watch.lap("training")
 
+    result = build.analyse(model, codes)
+    eye.plot_bathtub(config["dir"] / "bathtub.png", result, f"model eye, {config['corner']}")
+    plot_trace(config["dir"] / "training.png", trace)
+    watch.lap("eye")
 
-# PROBE
-def probe(config, table_pulse, table_base):
-    vdd = config["vdd"]
-    start = IDLE
-    grid = np.arange(start - 0.5e-9, table_pulse["time"][-1], 1e-12)
-
-    def on_grid(table, name):
-        return np.interp(grid, table["time"], table[name])
-
-    slicer = (on_grid(table_pulse, "slp") - on_grid(table_pulse, "sln")
-              - on_grid(table_base, "slp") + on_grid(table_base, "sln"))
-    pad = (on_grid(table_pulse, "padp") - on_grid(table_pulse, "padn")
-           - on_grid(table_base, "padp") + on_grid(table_base, "padn"))
-    peak_index = int(np.argmax(slicer))
-    peak_time = grid[peak_index]
-    if peak_time + UI > grid[-1] or peak_index == 0:
-        raise MeasureError("pulse response peak not inside the probe window")
-    main_cursor = slicer[peak_index]
-    h1 = np.interp(peak_time + UI, grid, slicer)
-    pad_delay = grid[int(np.argmax(pad))] - (start + UI / 2)
-
-    # Delays from the bench clock edges to the TG closes, over the last clock periods of the probe,
-    # because the clock path can take several nanoseconds to start at a cold slow corner.
-    time = table_base["time"]
-    clock_diff = table_base["ckinp"] - table_base["ckinn"]
-    rising = measure.crossings(time, clock_diff, 0.0)
-    rising = rising[(rising > start) & (rising < time[-1] - 1.5 * PERIOD)][-SETTLED_EDGES:]
-    if len(rising) < SETTLED_EDGES:
-        raise MeasureError("too few bench clock edges after the idle")
-    delays, odd_delays, leads = [], [], []
-    for edge in rising:
-        close = measure.first_crossing(time, table_base["tgeb"], vdd / 2, edge)
-        latch_edge = measure.first_crossing(time, table_base["ckp"] - table_base["ckn"], 0.0, close)
-        falling = measure.first_crossing(time, clock_diff, 0.0, edge, rising=False)
-        odd_close = measure.first_crossing(time, table_base["tgob"], vdd / 2, falling)
-        delays.append(close - edge)
-        odd_delays.append(odd_close - falling)
-        leads.append(latch_edge - close)
-    if np.ptp(delays) > SETTLED_SPREAD or np.ptp(odd_delays) > SETTLED_SPREAD:
-        raise MeasureError(f"clock path not settled in the probe (TG delays {np.array(delays) * 1e12} ps)")
-    delay, odd_delay = delays[-1], odd_delays[-1]
-    if max(delay, odd_delay) > PERIOD:
-        raise MeasureError("TG close more than a clock period after the bench clock edge")
-    return {
-        "peak_time": peak_time, "main_cursor": main_cursor, "h1": h1, "pad_delay": pad_delay,
-        "tg_delay": delay, "odd_tg_delay": odd_delay, "lead": leads[-1],
+    phase = model.clock_phase(IDLE)
+    if not model.even_first(IDLE, phase):
+        raise MeasureError("the model's clock phase gives the first bit to the odd half")
+    figures = {
+        **result.figures(),
+        "training_us": codes["training_us"],
+        "train_fail": codes["train_fail"],
+        "train_done": codes["train_done"],
+        "train_cause": codes["cause"],
+        **{f"code_{name}": codes[name] for name in ["trim_ea", "trim_eb", "trim_oa", "trim_ob", "h1_e", "h1_o",
+                                                      "shift_e", "shift_o"]},
+        "sample_ps": model.sample * 1e12,
+        "phase_ps": phase * 1e12,
+        "main_cursor_mv": front.cursors_mv["even"][front.main_index],
+        "h1_mv": front.cursors_mv["even"][front.main_index + 1],
     }
+    plan = {"front": front, "codes": codes, "phase": phase, "centre": model.sample}
+    return figures, plan
 
 
-def cursors_at_phase(config, table_pulse, table_base, peak_time):
-    """Slicer input pulse response at the even TG close nearest the peak and at the odd close after it."""
+def stand_in_plan(path):
+    """Front end, codes and clock timing of a development case, for the lane stage alone."""
+    record = json.loads(Path(path).read_text())
+    front = FrontEnd.from_dict(record["frontend"])
+    codes = dict(record["codes"], shift=SHIFT_ZERO)
+    centre = record["centre_ps"] * 1e-12
+    return {"front": front, "codes": codes, "phase": clock_phase(centre, record["delay_ps"] * 1e-12),
+            "centre": centre}
+
+
+def lane_bench(config, args, plan):
     vdd = config["vdd"]
-    time = table_base["time"]
-    grid = np.arange(IDLE, min(table_pulse["time"][-1], time[-1]), 1e-12)
-    slicer = (np.interp(grid, table_pulse["time"], table_pulse["slp"] - table_pulse["sln"])
-              - np.interp(grid, time, table_base["slp"] - table_base["sln"]))
-    closes = measure.crossings(time, table_base["tgeb"], vdd / 2)
-    closes = closes[closes > IDLE]
-    if not len(closes):
-        raise MeasureError("no even TG close in the phased probe")
-    main_time = closes[np.argmin(np.abs(closes - peak_time))]
-    post_time = measure.first_crossing(time, table_base["tgob"], vdd / 2, main_time)
-    if post_time > grid[-1]:
-        raise MeasureError("odd TG close after the phased probe")
-    return np.interp(main_time, grid, slicer), np.interp(post_time, grid, slicer), main_time - peak_time
-
-
-def clock_phase(peak_time, tg_delay):
-    """Bench clock delay that puts the even TG close on the pulse response peak."""
-    return (peak_time - tg_delay - prbs.EDGE / 2) % PERIOD
-
-
-# MAIN
-def main():
-    parser = argparse.ArgumentParser(
-        description="PRBS7 through the bench channel into the whole receive lane at one corner.",
-        epilog="Development only: --stand-in runs the behavioural receiver of tests/stand_ins in place of "
-               "the transistor lane, and --bits and --charged-start change the pattern; sign-off runs use none.")
-    parser.add_argument("--eye", help="write the slicer input eye over 2 UI to this PNG")
-    parser.add_argument("--stand-in", action="store_true", help="behavioural receiver (development)")
-    parser.add_argument("--bits", type=int, default=BITS, help="pattern length (development)")
-    parser.add_argument("--charged-start", action="store_true",
-                        help="hold a 1 through the operating point, so the coupling starts charged (development)")
-    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at a time")
-    parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is not set")
-    args = parser.parse_args()
-
-    started = clock.process_time()
-    try:
-        config = settings(args)
-        figures, ok = run(config, args)
-    except (BenchError, MeasureError) as error:
-        print(f"lane: {error}", file=sys.stderr)
-        return 1
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = clock.process_time() - started + children.ru_utime + children.ru_stime
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0 if ok else 1
-
-
-def run(config, args):
-    vdd = config["vdd"]
-    zero_codes = {port: 16 if port.startswith("trim") else 0 for port in CODE_PORTS}
-
-    # probe and threshold steps
-    probe_stop = IDLE + PROBE_SPAN
-    decks = [
-        ("probe_pulse", lane_deck(config, "probe_pulse", [1, 0], probe_stop, 0.0, zero_codes, PROBES)),
-        ("probe_base", lane_deck(config, "probe_base", [0], probe_stop, 0.0, zero_codes, PROBES)),
-        threshold_deck(config),
-    ]
-    run_decks(config, decks, args.jobs)
-    names = list(PROBES)
-    pulse = measure.read_table(config["dir"] / "probe_pulse.txt", names)
-    base = measure.read_table(config["dir"] / "probe_base.txt", names)
-    found = probe(config, pulse, base)
-
-    phase = clock_phase(found["peak_time"], found["tg_delay"])
-
-    # The slicer TGs kick the CTLE output when they open, by an amount that follows the held
-    # sample, so the cursors are read again with the TGs at their final phase.
-    decks = [
-        ("phased_pulse", lane_deck(config, "phased_pulse", [1, 0], probe_stop, phase, zero_codes, PROBES)),
-        ("phased_base", lane_deck(config, "phased_base", [0], probe_stop, phase, zero_codes, PROBES)),
-    ]
-    run_decks(config, decks, args.jobs)
-    main_cursor, h1, sampling_error = cursors_at_phase(
-        config, measure.read_table(config["dir"] / "phased_pulse.txt", names),
-        measure.read_table(config["dir"] / "phased_base.txt", names), found["peak_time"])
-    h1_mv = h1 * 1e3
-    codes, steps = codes_from_thresholds(read_thresholds(config), h1_mv)
-
-    # prbs run
     bits = prbs.prbs7(args.bits, SEED)
     levels = prbs.symbols(bits)
     stop = IDLE + args.bits * UI
     probes = {"slp": "v(xrx.slp)", "sln": "v(xrx.sln)", "padp": "v(padp)", "padn": "v(padn)",
-              "clk187": "v(clk187)", "isupply": "i(vsupply)", "ilatch": "i(vlatch)"}
+              "tgeb": "v(xrx.tgeb)", "tgob": "v(xrx.tgob)", "clk187": "v(clk187)", "isupply": "i(vsupply)",
+              "ilatch": "i(vlatch)"}
     probes.update({f"dout{k}": f"v(dout{k})" for k in range(measure.WORD_BITS)})
     hold = 1.0 if args.charged_start else 0.0
-    run_decks(config, [("lane", lane_deck(config, "lane", levels, stop, phase, codes, probes, hold))], 1)
-    table = measure.read_table(config["dir"] / "lane.txt", list(probes))
+    deck = lane_deck(config, "lane", levels, stop, plan["phase"], plan["codes"], probes, hold)
+    log = run_decks(config["dir"] / "lane", [("lane", deck)], 1)["lane"]
+    try:
+        measure.check_log(log)
+    except MeasureError as error:
+        raise MeasureError(f"lane: {error}") from None
+    table = measure.read_table(config["dir"] / "lane" / "lane.txt", list(probes))
 
     # bits
-    edges, words = measure.sample_words(table, vdd, after=found["peak_time"] + measure.WORD_BITS * UI)
+    first_sample = IDLE + plan["centre"] + measure.WORD_BITS * UI
+    edges, words = measure.sample_words(table, vdd, after=first_sample)
     result = measure.compare(words, bits)
     kept_edges = edges[result["first_word"]:]
     span_start = kept_edges[0] - measure.WORD_BITS * UI
     span_stop = kept_edges[-1]
+    compared = np.arange(result["offset"], result["offset"] + result["bits"])
 
     # energy and pad offset
     supply = np.full_like(table["time"], vdd)
     energy = measure.energy_pj_per_bit(table["time"], [(supply, table["isupply"]), (supply, table["ilatch"])],
                                        span_start, span_stop, UI)
-    compared = np.arange(result["offset"], result["offset"] + result["bits"])
-    centres = IDLE + (compared + 0.5) * UI + found["pad_delay"]
+    pad = table["padp"] - table["padn"]
+    pad_delay = measure.pad_delay(table["time"], pad, levels, IDLE, UI)
+    centres = IDLE + (compared + 0.5) * UI + pad_delay
     history = measure.symbol_history(levels, compared, PAD_MEMORY)
-    pad_mean = measure.pad_mean_mv(table["time"], table["padp"] - table["padn"], centres, history, UI)
+    pad_mean = measure.pad_mean_mv(table["time"], pad, centres, history, UI)
 
-    # sampling margin at each TG close of the compared bits
-    start_edge = phase + prbs.EDGE / 2
-    even = start_edge + found["tg_delay"] + PERIOD * np.arange(int(stop / PERIOD) + 1)
-    odd = start_edge + UI + found["odd_tg_delay"] + PERIOD * np.arange(int(stop / PERIOD) + 1)
-    instants = np.sort(np.r_[even, odd])
-    index = np.rint((instants - found["peak_time"]) / UI).astype(int)
-    keep = np.isin(index, compared) & (index > 0) & (instants < table["time"][-1])
-    instants, index = instants[keep], index[keep]
-    thresholds = np.where(levels[index - 1] > 0, steps["threshold_a_mv"], steps["threshold_b_mv"]) * 1e-3
-    margin = measure.sampling_margin_mv(table["time"], table["slp"] - table["sln"], instants, levels[index],
-                                        thresholds)
+    # sampling margin over the compared bits
+    origin = IDLE + plan["centre"]
+    instants, _ = measure.tg_closes(table["time"], table["tgeb"], table["tgob"], vdd, origin, UI, compared)
+    front, codes = plan["front"], plan["codes"]
+    thresholds = thresholds_mv(front, codes, levels, compared)
+    transistor = measure.sampling_margin_mv(table["time"], table["slp"] - table["sln"], instants, levels[compared],
+                                            thresholds * 1e-3)
+    model = model_margin_mv(front, codes, levels, compared)
+    sampling_error = np.mean(instants - (origin + compared * UI))
 
     if args.eye:
         window = (table["time"] >= span_start) & (table["time"] <= span_stop)
-        traces = measure.fold(table["time"][window], (table["slp"] - table["sln"])[window], PERIOD, phase)
+        traces = measure.fold(table["time"][window], (table["slp"] - table["sln"])[window], PERIOD,
+                              plan["phase"])
         measure.plot_eye(args.eye, traces, PERIOD, f"slicer input, {config['corner'] or 'stand-in'}")
 
     figures = {
@@ -390,30 +463,75 @@ def run(config, args):
         "bits_compared": result["bits"],
         "energy_pj_per_bit": energy,
         "pad_mean_mv": abs(pad_mean),
-        "phase_ps": phase * 1e12,
-        "h1_code": codes["h1_e"],
-        "trim_code_ea": codes["trim_ea"],
-        "trim_code_eb": codes["trim_eb"],
-        "trim_code_oa": codes["trim_oa"],
-        "trim_code_ob": codes["trim_ob"],
-        "lead_ps": found["lead"] * 1e12,
-        "tg_delay_ps": found["tg_delay"] * 1e12,
-        "tg_delay_odd_ps": found["odd_tg_delay"] * 1e12,
-        "main_cursor_mv": main_cursor * 1e3,
-        "h1_mv": h1_mv,
-        "peak_cursor_mv": found["main_cursor"] * 1e3,
+        "margin_mv": transistor,
+        "model_margin_mv": model,
         "sampling_error_ps": sampling_error * 1e12,
-        "margin_mv": margin,
-        "offset_a_mv": abs(steps["offset_a_mv"]),
-        "offset_b_mv": abs(steps["offset_b_mv"]),
-        "trim_step_mv": steps["trim_step_mv"],
-        "h1_step_mv": steps["h1_step_mv"],
+        "pad_delay_ps": pad_delay * 1e12,
     }
+    # A lane that decided a bit wrong has no margin to compare, so the agreement figure is left out and its row fails.
+    if transistor > 0:
+        figures["margin_error_pct"] = measure.margin_error_pct(model, transistor)
+    else:
+        print(f"lane: transistor sampling margin {transistor:.1f} mV, so no agreement figure", file=sys.stderr)
     ok = abs(pad_mean) <= PAD_MEAN_LIMIT_MV
     if not ok:
         print(f"lane: pad mean {pad_mean:.2f} mV exceeds {PAD_MEAN_LIMIT_MV} mV, the coupling is charged",
               file=sys.stderr)
     return figures, ok
+
+
+# MAIN
+def main():
+    parser = argparse.ArgumentParser(
+        description="Model bench (block decks, model, training on the model, eye) and lane bench (the same, "
+                    "then the whole transistor lane on the trained codes) at one corner.",
+        epilog="Development only: --stand-in --plan runs the lane stage alone on the behavioural receiver of "
+               "tests/stand_ins with the front end, codes and clock timing of a case file, and --bits and "
+               "--charged-start change the pattern; sign-off runs use none.")
+    parser.add_argument("bench", choices=["model", "lane"])
+    parser.add_argument("--eye", help="lane: write the slicer input eye over 2 UI to this PNG")
+    parser.add_argument("--frontend-out", help="model: write the corner's front-end record here and stop")
+    parser.add_argument("--jobs", type=int, default=1, help="block decks run at a time")
+    parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is not set")
+    parser.add_argument("--stand-in", action="store_true", help="behavioural receiver (development)")
+    parser.add_argument("--plan", help="front end, codes and clock timing for --stand-in (development)")
+    parser.add_argument("--bits", type=int, default=BITS, help="pattern length (development)")
+    parser.add_argument("--charged-start", action="store_true",
+                        help="hold a 1 through the operating point, so the coupling starts charged (development)")
+    args = parser.parse_args()
+    if args.stand_in != bool(args.plan) or (args.stand_in and args.bench != "lane"):
+        parser.error("--stand-in and --plan go together, with the lane bench")
+    if args.frontend_out and args.bench != "model":
+        parser.error("--frontend-out goes with the model bench")
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+
+    watch = Stopwatch()
+    try:
+        config = settings(args)
+        if args.stand_in:
+            figures, plan = {}, stand_in_plan(args.plan)
+        else:
+            figures, plan = model_bench(config, args, watch)
+        ok = True
+        if args.bench == "lane":
+            if plan["codes"]["train_fail"] or not plan["codes"]["train_done"]:
+                print(f"lane: training failed (cause {plan['codes']['cause']}), so the lane is not run",
+                      file=sys.stderr)
+                ok = False
+            else:
+                lane_figures, ok = lane_bench(config, args, plan)
+                figures.update(lane_figures)
+                watch.lap("lane")
+    except (BenchError, MeasureError, ValueError, OSError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, seconds in watch.stages.items():
+        figures[f"cpu_{name}_s"] = seconds
+    figures["cpu_s"] = watch.now() - watch.start
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":

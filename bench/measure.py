@@ -1,3 +1,6 @@
+import csv
+import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +41,68 @@ def read_table(path, names=()):
     if missing:
         raise MeasureError(f"{path}: missing {', '.join(missing)}")
     return table
+
+
+def read_csv_table(path, names):
+    """Named numeric columns of a CSV file with a header row."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if not rows:
+        raise MeasureError(f"{path}: no rows")
+    missing = [name for name in names if name not in rows[0]]
+    if missing:
+        raise MeasureError(f"{path}: missing {', '.join(missing)}")
+    try:
+        return {name: np.array([float(row[name]) for row in rows]) for name in names}
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{path}: unreadable value ({error})") from None
+
+
+# DECK LOGS
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+FAILED_MEASURE = re.compile(r"^\s*meas\w*\s+\w+\s+(\w+)\b.*failed!", re.IGNORECASE)
+MEASURE_ERROR = re.compile(r"^\s*error:\s+measure\s+(\w+)", re.IGNORECASE)
+MISSING_VARIABLE = re.compile(r"^\s*error:\s+&(\w+): no such variable", re.IGNORECASE)
+FATAL = re.compile(r"^\s*error\b|timestep too small|simulation\(s\) aborted|fatal|singular matrix",
+                   re.IGNORECASE)
+
+
+def check_log(text, may_fail=()):
+    """Fail on an ngspice error in a log, or on a failed measure whose name is not in may_fail.
+
+    ngspice keeps a failed measure's old value, so lines after it would compute on that.
+    """
+    allowed = {name.lower() for name in may_fail}
+    for line in text.splitlines():
+        for pattern in (FAILED_MEASURE, MEASURE_ERROR, MISSING_VARIABLE):
+            found = pattern.match(line)
+            if found:
+                if found.group(1).lower() not in allowed:
+                    raise MeasureError(f"failed measure: {line.strip()}")
+                break
+        else:
+            if FATAL.search(line):
+                raise MeasureError(f"simulation error: {line.strip()}")
+
+
+def deck_figures(text, may_fail=()):
+    """Figures printed as name = number in an ngspice log that shows no error."""
+    check_log(text, may_fail)
+    figures = {}
+    for line in text.splitlines():
+        found = FIGURE_LINE.match(line)
+        if found:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                figures[found.group(1)] = math.nan
+    if not figures:
+        raise MeasureError("no figures printed")
+    return figures
 
 
 def crossings(time, value, level, rising=True):
@@ -169,7 +234,60 @@ def pad_mean_mv(time, pad, bit_centres, history, ui):
     return solution[0] * 1e3
 
 
+def pad_delay(time, pad, levels, start, ui, longest=8e-9, step=1e-12):
+    """Delay from the launch of the sent levels to the pad, by the best match of the pad to the pattern."""
+    levels = np.asarray(levels, dtype=float)
+    lags = np.arange(0.0, longest, step)
+    centres = start + (np.arange(len(levels)) + 0.5) * ui
+    usable = centres + lags[-1] < time[-1]
+    if np.count_nonzero(usable) < 32:
+        raise MeasureError("too few bits inside the waveform to find the pad delay")
+    scores = np.array([np.dot(np.interp(centres[usable] + lag, time, pad), levels[usable]) for lag in lags])
+    # A flat-topped bit scores the same over its top, so the middle of the best scores is taken.
+    best = np.nonzero(scores >= scores.max() - 1e-3 * abs(scores.max()))[0]
+    if best[0] == 0 or best[-1] == len(lags) - 1 or scores.max() <= 0:
+        raise MeasureError("pad delay at the end of its search")
+    return float(np.mean(lags[best]))
+
+
 # SAMPLING MARGIN
+def tg_closes(time, even_close, odd_close, vdd, origin, ui, bits):
+    """TG close instants (each half's PMOS gate rising through vdd/2) of the given bits, and each close's half.
+
+    Bit n is taken by the close nearest its nominal sampling instant origin + n UI. Every bit must have
+    exactly one close, and even bits an even close.
+    """
+    bits = np.asarray(bits, dtype=int)
+    if not len(bits) or np.any(np.diff(bits) != 1):
+        raise MeasureError("the bits must be a run of consecutive indices")
+    instants, halves = [], []
+    for half, wave in enumerate([even_close, odd_close]):
+        found = crossings(time, wave, vdd / 2)
+        instants.append(found)
+        halves.append(np.full(len(found), half))
+    instants = np.concatenate(instants)
+    halves = np.concatenate(halves)
+    inside = (instants > origin + (bits[0] - 0.5) * ui) & (instants < origin + (bits[-1] + 0.5) * ui)
+    order = np.argsort(instants[inside])
+    instants, halves = instants[inside][order], halves[inside][order]
+    index = np.rint((instants - origin) / ui).astype(int)
+    if not np.array_equal(index, bits):
+        raise MeasureError(f"{len(instants)} TG closes for {len(bits)} bits, or a bit with two closes")
+    if np.any(index % 2 != halves):
+        raise MeasureError("a TG close takes a bit of the other half, so the clock phase is off by a UI")
+    return instants, halves
+
+
+def margin_error_pct(model_mv, transistor_mv):
+    """Model against transistors on sampling margin, in percent of the transistors' margin."""
+    if not (math.isfinite(model_mv) and math.isfinite(transistor_mv)):
+        raise MeasureError("sampling margin that is not a number")
+    if transistor_mv <= 0:
+        raise MeasureError(f"transistor sampling margin {transistor_mv:.1f} mV is not positive, so the lane "
+                           "decided a bit wrong and the margins cannot be compared")
+    return 100 * abs(model_mv - transistor_mv) / transistor_mv
+
+
 def sampling_margin_mv(time, slicer, instants, symbols, thresholds):
     """Least signed distance, in mV, of the slicer input from the selected threshold at its sampling instants."""
     instants = np.asarray(instants, dtype=float)
@@ -190,19 +308,32 @@ def fold(time, value, period, origin):
     return [(phase[a:b], value[a:b]) for a, b in zip(np.r_[0, breaks], np.r_[breaks, len(time)]) if b - a > 1]
 
 
-def plot_eye(path, traces, period, title):
+def plot_eye(path, traces, period, title, step=2e-12, bins=160):
+    """Eye diagram as a density of the folded traces, which keeps the PNG small however many traces there are."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(4.8, 3.0), dpi=100)
+    grid = np.arange(0, period, step)
+    times, values = [], []
     for phase, value in traces:
-        axes.plot(phase * 1e12, value * 1e3, color="tab:blue", alpha=0.25, linewidth=0.6)
-    axes.set_xlim(0, period * 1e12)
+        inside = (grid >= phase[0]) & (grid <= phase[-1])
+        times.append(grid[inside])
+        values.append(np.interp(grid[inside], phase, value))
+    times = np.concatenate(times) * 1e12
+    values = np.concatenate(values) * 1e3
+    if not len(values):
+        raise MeasureError("no trace to plot")
+    counts, _, edges = np.histogram2d(times, values, bins=[len(grid), bins],
+                                      range=[[0, period * 1e12], [values.min(), values.max()]])
+
+    figure, axes = plt.subplots(figsize=(4.8, 3.0), dpi=90)
+    axes.imshow(np.log1p(counts.T), origin="lower", aspect="auto", cmap="Blues", interpolation="nearest",
+                extent=[0, period * 1e12, edges[0], edges[-1]])
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("slicer input (mV)")
     axes.set_title(title, fontsize=9)
-    axes.grid(True, alpha=0.4)
+    axes.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)

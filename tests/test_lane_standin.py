@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import shutil
@@ -5,10 +6,19 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+
+import lane  # noqa: E402
+import prbs  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
 CHANNEL = ROOT / "build/channel/channel.spice"
+CASES = Path(__file__).parent / "cases"
+PLAN = CASES / "lane_stand_in.json"
 SHORT_BITS = 200
 
 
@@ -18,26 +28,32 @@ def channel():
         subprocess.run([sys.executable, "tools/make_channel.py", "--no-plot"], cwd=ROOT, check=True)
 
 
-def run_lane(folder, *options, root=ROOT):
+def run_lane(folder, *options, root=ROOT, plan=PLAN):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder / "run"))
     for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
         environment.pop(name, None)
-    run = subprocess.run([sys.executable, str(ROOT / "bench/lane.py"), "--stand-in", "--bits", str(SHORT_BITS),
-                          *options], cwd=root, env=environment, capture_output=True, text=True)
+    run = subprocess.run([sys.executable, str(root / "bench/lane.py"), "lane", "--stand-in", "--plan", str(plan),
+                          "--bits", str(SHORT_BITS), *options], cwd=root, env=environment, capture_output=True,
+                         text=True)
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.MULTILINE)}
     return run, figures
 
 
+# STAND-IN LANE
 def test_stand_in_lane_has_no_errors(tmp_path):
     run, figures = run_lane(tmp_path, "--eye", str(tmp_path / "eye.png"))
     assert run.returncode == 0, run.stderr
     assert figures["errors"] == 0
     assert figures["bits_compared"] >= 127
     assert abs(figures["pad_mean_mv"]) < 1
-    assert figures["trim_code_ea"] == 14 and figures["trim_code_eb"] == 18
-    assert figures["h1_code"] == round(figures["h1_mv"] / 4)
     assert figures["energy_pj_per_bit"] == pytest.approx(70.89e-3 / 3e9 * 1e12, rel=0.01)
-    assert (tmp_path / "eye.png").stat().st_size > 1000
+    assert figures["pad_delay_ps"] == pytest.approx(4150, abs=20)
+    assert abs(figures["sampling_error_ps"]) < 2
+    assert 150 < figures["margin_mv"] < 175
+    assert figures["margin_error_pct"] == pytest.approx(
+        100 * abs(figures["model_margin_mv"] - figures["margin_mv"]) / figures["margin_mv"], rel=1e-3)
+    assert figures["margin_error_pct"] < 10
+    assert 1000 < (tmp_path / "eye.png").stat().st_size < 100_000
 
 
 def test_charged_coupling_fails_the_lane(tmp_path):
@@ -48,9 +64,124 @@ def test_charged_coupling_fails_the_lane(tmp_path):
 
 def test_missing_channel_fails(tmp_path):
     root = tmp_path / "project"
-    shutil.copytree(ROOT / "bench", root / "bench")
-    shutil.copytree(ROOT / "tests/stand_ins", root / "tests/stand_ins")
+    for folder in ["bench", "tests/stand_ins", "model", "signoff"]:
+        shutil.copytree(ROOT / folder, root / folder)
     run, figures = run_lane(tmp_path, root=root)
     assert run.returncode != 0
     assert "channel.spice" in run.stderr
     assert not figures
+
+
+def test_failed_training_stops_the_lane(tmp_path):
+    plan = json.loads(PLAN.read_text())
+    plan["codes"].update(train_fail=1, train_done=0, cause=3)
+    failed = tmp_path / "failed.json"
+    failed.write_text(json.dumps(plan))
+    run, figures = run_lane(tmp_path, plan=failed)
+    assert run.returncode != 0
+    assert "training failed (cause 3)" in run.stderr
+    assert "errors" not in figures
+
+
+# CODES
+def test_code_sources_drive_each_bit():
+    ports = lane.lane_ports(ROOT / lane.STAND_IN)
+    codes = {"trim_ea": 22, "trim_eb": 16, "trim_oa": 1, "trim_ob": 31, "h1_e": 5, "h1_o": 0, "shift": 64}
+    lines = {line.split()[1]: line.split()[3] for line in lane.code_sources(ports, codes)}
+    assert [lines[f"trim_ea{bit}"] for bit in range(4, -1, -1)] == ["{vdd}", "0", "{vdd}", "{vdd}", "0"]
+    assert [lines[f"h1_e{bit}"] for bit in range(4, -1, -1)] == ["0", "0", "{vdd}", "0", "{vdd}"]
+    assert [lines[f"shift{bit}"] for bit in range(6, -1, -1)] == ["{vdd}"] + ["0"] * 6
+    assert lines["cal"] == lines["force_en_e"] == lines["force_val_o"] == "0"
+    assert len(lines) == 6 * 5 + 7 + 5
+
+
+def test_code_wider_than_its_port_fails():
+    ports = lane.lane_ports(ROOT / lane.STAND_IN)
+    codes = {"trim_ea": 32, "trim_eb": 16, "trim_oa": 16, "trim_ob": 16, "h1_e": 0, "h1_o": 0, "shift": 64}
+    with pytest.raises(lane.BenchError):
+        lane.code_sources(ports, codes)
+
+
+def codes_file(folder, **changes):
+    record = {"train_done": 1, "train_fail": 0, "cause": 0, "training_us": 24.5, "trim_ea": 15, "trim_eb": 17,
+              "trim_oa": 16, "trim_ob": 16, "h1_e": 6, "h1_o": 5, "shift_e": 101, "shift_o": 99,
+              "range_e": [4, 8], "range_o": [3, 7]}
+    record.update(changes)
+    path = folder / "codes.json"
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_trained_codes_are_read(tmp_path):
+    codes = lane.read_codes(codes_file(tmp_path))
+    assert codes["trim_eb"] == 17 and codes["h1_o"] == 5 and codes["shift"] == 64
+    assert codes["training_us"] == 24.5 and codes["train_fail"] == 0
+
+
+@pytest.mark.parametrize("changes", [{"trim_ea": 32}, {"h1_e": -1}, {"h1_o": 4.5}, {"train_fail": 2},
+                                     {"training_us": "long"}, {"training_us": 0}, {"shift_e": None}])
+def test_garbled_codes_fail(tmp_path, changes):
+    with pytest.raises(MeasureError):
+        lane.read_codes(codes_file(tmp_path, **changes))
+
+
+def test_missing_codes_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        lane.read_codes(tmp_path / "codes.json")
+    (tmp_path / "codes.json").write_text("{\"trim_ea\": 16")
+    with pytest.raises(MeasureError):
+        lane.read_codes(tmp_path / "codes.json")
+
+
+# CLOCK PHASE
+@pytest.mark.parametrize("centre, delay", [(4320e-12, 87.6e-12), (4100e-12, 700e-12), (3900e-12, 1400e-12)])
+def test_clock_phase_puts_the_even_close_on_the_centre(centre, delay):
+    phase = lane.clock_phase(centre, delay)
+    assert 0 <= phase < lane.PERIOD
+    close = phase + prbs.EDGE / 2 + delay
+    bits = (close - lane.IDLE - centre) / lane.UI
+    assert bits == pytest.approx(round(bits), abs=1e-6)
+    assert round(bits) % 2 == 0
+
+
+def test_model_margin_of_known_cursors():
+    plan = lane.stand_in_plan(PLAN)
+    front, codes = plan["front"], plan["codes"]
+    levels = prbs.symbols(prbs.prbs7(127))
+    index = np.arange(10, 120)
+    margin = lane.model_margin_mv(front, codes, levels, index)
+    cursors = np.array(front.cursors_mv["even"])
+    worst = cursors[1] - np.sum(np.abs(np.delete(cursors, [1, 2]))) - abs(cursors[2] - 16) - 1.0
+    assert worst - 0.5 < margin < cursors[1]
+    assert lane.model_margin_mv(front, codes, -levels, index) == pytest.approx(margin, abs=2)
+
+
+# BLOCK DECKS
+def test_block_deck_takes_the_corner_header_and_netlist(tmp_path, monkeypatch):
+    bench = tmp_path / "bench"
+    bench.mkdir()
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice/latch.spice").write_text(".subckt latch a b\n.ends latch\n")
+    (tmp_path / "spice/dfe_half.spice").write_text(".subckt dfe_half a b\nx1 a b latch\n.ends dfe_half\n")
+    (bench / "probe.sp").write_text("probe deck\n.include spice/dfe_half.spice\n.include spice/latch.spice\n"
+                                    "V1 a 0 {vdd}\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt latch a b\n.ends latch\n")
+    monkeypatch.setattr(lane, "ROOT", tmp_path)
+    name, text = lane.block_deck({"header": header, "netlist": netlist}, "probe")
+    lines = text.splitlines()
+    assert name == "probe"
+    assert lines[:3] == ["probe deck", f".include {header}", f".include {netlist}"]
+    assert f".include {tmp_path / 'spice/dfe_half.spice'}" in lines
+    assert not any("latch.spice" in line for line in lines)
+
+    (bench / "bad.sp").write_text("bad deck\n.lib /somewhere/sky130.lib.spice tt\n.end\n")
+    with pytest.raises(lane.BenchError):
+        lane.block_deck({"header": header, "netlist": netlist}, "bad")
+    (bench / "lost.sp").write_text("lost deck\n.include bench/parts/nothing.spice\n.end\n")
+    with pytest.raises(lane.BenchError):
+        lane.block_deck({"header": header, "netlist": netlist}, "lost")
+    with pytest.raises(lane.BenchError):
+        lane.block_deck({"header": header, "netlist": netlist}, "absent")

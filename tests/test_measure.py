@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -223,3 +224,126 @@ def test_sampling_margin_needs_matching_inputs():
         measure.sampling_margin_mv(time, time, [UI, 2 * UI], [1], [0.0, 0.0])
     with pytest.raises(MeasureError):
         measure.sampling_margin_mv(time, time, [20 * UI], [1], [0.0])
+
+
+# DECK LOGS
+DECK_LOG = """Circuit: clock path
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+tclose_e            =  1.666100e-09 at=  1.666100e-09
+delay_ps = 346.15
+delay_o_ps = 3.4653E+02
+vth_tgp_mv = 942.99
+Note: Simulation executed from .control section
+"""
+
+
+def test_deck_figures_are_read():
+    figures = measure.deck_figures(DECK_LOG)
+    assert figures["delay_ps"] == 346.15
+    assert figures["delay_o_ps"] == 346.53
+    assert figures["vth_tgp_mv"] == 942.99
+
+
+def test_failed_measure_fails_the_deck_unless_allowed():
+    failed = DECK_LOG + "Error: measure  tx  when(WHEN) : out of interval\n meas tran tx when v(a)=2 rise=1 failed!\n"
+    with pytest.raises(MeasureError, match="tx"):
+        measure.deck_figures(failed)
+    assert measure.deck_figures(failed, may_fail=["tx"])["delay_ps"] == 346.15
+    with pytest.raises(MeasureError):
+        measure.deck_figures(failed, may_fail=["ty"])
+
+
+@pytest.mark.parametrize("line", ["Error: unknown subckt: xdut x1 latch", "doAnalyses: TRAN:  Timestep too small",
+                                  "run simulation(s) aborted", "Warning: singular matrix:  check node cs"])
+def test_simulation_error_fails_the_deck(line):
+    with pytest.raises(MeasureError):
+        measure.deck_figures(DECK_LOG + line + "\n")
+
+
+def test_garbled_figure_is_not_a_number():
+    figures = measure.deck_figures(DECK_LOG + "lead_ps = 2..5\n")
+    assert math.isnan(figures["lead_ps"])
+    with pytest.raises(MeasureError):
+        measure.deck_figures("Circuit: empty\nNote: nothing printed\n")
+
+
+def test_csv_table_needs_its_columns(tmp_path):
+    path = tmp_path / "trace.csv"
+    path.write_text("time_us,h1_e\n0,0\n1.5,7\n")
+    assert list(measure.read_csv_table(path, ["time_us", "h1_e"])["h1_e"]) == [0, 7]
+    with pytest.raises(MeasureError):
+        measure.read_csv_table(path, ["time_us", "shift"])
+    path.write_text("time_us,h1_e\n0,seven\n")
+    with pytest.raises(MeasureError):
+        measure.read_csv_table(path, ["h1_e"])
+
+
+# PAD DELAY
+@pytest.mark.parametrize("delay", [1234e-12, 4153e-12])
+def test_pad_delay_of_a_delayed_pattern(delay):
+    levels = prbs.symbols(SENT[:160])
+    time = np.arange(0, 2e-9 + 160 * UI + 6e-9, 1e-12)
+    bit = np.floor((time - 2e-9 - delay) / UI).astype(int)
+    pad = np.where((bit >= 0) & (bit < 160), 0.3 * levels[np.clip(bit, 0, 159)], 0.0)
+    assert measure.pad_delay(time, pad, levels, 2e-9, UI) == pytest.approx(delay, abs=2e-12)
+    assert measure.pad_delay(time, -pad, -levels, 2e-9, UI) == pytest.approx(delay, abs=2e-12)
+
+
+def test_pad_delay_needs_bits():
+    time = np.arange(0, 8e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        measure.pad_delay(time, np.zeros_like(time), prbs.symbols(SENT[:20]), 1e-9, UI)
+
+
+# TG CLOSES
+def tg_waves(origin, skew=0.0, count=40):
+    """Even and odd PMOS gate clocks that rise through vdd/2 at origin + n UI, even n on the even clock."""
+    time = np.arange(0, origin + (count + 2) * UI, 1e-12)
+    cycles = (time - origin + skew + 0.5 * UI) / (2 * UI)
+    even = np.where(cycles % 1 >= 0.25, 1.8, 0.0)
+    odd = np.where((cycles + 0.5) % 1 >= 0.25, 1.8, 0.0)
+    return time, even, odd
+
+
+def test_tg_closes_take_one_bit_each():
+    origin = 2e-9
+    time, even, odd = tg_waves(origin)
+    bits = np.arange(6, 30)
+    instants, halves = measure.tg_closes(time, even, odd, 1.8, origin, UI, bits)
+    assert np.allclose(instants, origin + bits * UI, atol=1e-12)
+    assert np.array_equal(halves, bits % 2)
+
+
+def test_tg_closes_a_ui_late_fail():
+    origin = 2e-9
+    time, even, odd = tg_waves(origin)
+    with pytest.raises(MeasureError):
+        measure.tg_closes(time, odd, even, 1.8, origin, UI, np.arange(6, 30))
+    with pytest.raises(MeasureError):
+        measure.tg_closes(time, even, odd, 1.8, origin + UI, UI, np.arange(6, 30))
+
+
+def test_tg_closes_missing_fail():
+    origin = 2e-9
+    time, even, odd = tg_waves(origin)
+    odd[time > origin + 20 * UI] = 1.8
+    with pytest.raises(MeasureError):
+        measure.tg_closes(time, even, odd, 1.8, origin, UI, np.arange(6, 30))
+
+
+# MARGIN AGREEMENT
+def test_margin_error_in_both_orders():
+    assert measure.margin_error_pct(180.0, 200.0) == pytest.approx(10.0)
+    assert measure.margin_error_pct(220.0, 200.0) == pytest.approx(10.0)
+    assert measure.margin_error_pct(200.0, 180.0) == pytest.approx(100 * 20 / 180)
+    assert measure.margin_error_pct(100.0, 200.0) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("model_mv, transistor_mv", [(150.0, 0.0), (150.0, -20.0), (float("nan"), 150.0)])
+def test_margin_error_needs_a_positive_transistor_margin(model_mv, transistor_mv):
+    with pytest.raises(MeasureError):
+        measure.margin_error_pct(model_mv, transistor_mv)
+
+
+def test_figure_named_errors_is_no_simulation_error():
+    assert measure.deck_figures(DECK_LOG + "errors = 0\n")["errors"] == 0

@@ -91,6 +91,7 @@ aout [w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 loadb half]
 .subckt rx_lane padp padn ckinp ckinn iref trim_ea4 trim_ea3 trim_ea2 trim_ea1 trim_ea0 trim_eb4 trim_eb3 trim_eb2 trim_eb1 trim_eb0
 + trim_oa4 trim_oa3 trim_oa2 trim_oa1 trim_oa0 trim_ob4 trim_ob3 trim_ob2 trim_ob1 trim_ob0
 + h1_e4 h1_e3 h1_e2 h1_e1 h1_e0 h1_o4 h1_o3 h1_o2 h1_o1 h1_o0 cal force_en_e force_val_e force_en_o force_val_o
++ shift6 shift5 shift4 shift3 shift2 shift1 shift0
 + dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 clk187 clk94 vdd vddl vss
 
 * termination
@@ -113,8 +114,12 @@ rhp h vss 200
 bpeak y vss V = 0.6*v(x) + 1.4*v(h)
 rpole y ylp 100
 cpole ylp vss 0.6p
-bslp slp vss V = 1.4 + 0.5*v(ylp)
-bsln sln vss V = 1.4 - 0.5*v(ylp)
+
+* common threshold shift, 6 mV a code, 64 is zero
+bshift shiftcode vss V = 64*u(v(shift6)-0.9) + 32*u(v(shift5)-0.9) + 16*u(v(shift4)-0.9) + 8*u(v(shift3)-0.9)
++ + 4*u(v(shift2)-0.9) + 2*u(v(shift1)-0.9) + u(v(shift0)-0.9) - 64
+bslp slp vss V = 1.4 + 0.5*v(ylp) - 3m*v(shiftcode)
+bsln sln vss V = 1.4 - 0.5*v(ylp) + 3m*v(shiftcode)
 
 * clock path
 bck1p ck1p_raw vss V = v(vdd) - 0.2 + 0.2*tanh(20*(v(ckinp) - v(ckinn)))

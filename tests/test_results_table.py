@@ -1,0 +1,76 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import results_table  # noqa: E402
+from results_table import TableError  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+LIMITS = ROOT / "signoff/lane.limits.toml"
+
+
+def cells(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(f"| {name} |"))
+    return [cell.strip() for cell in line.strip("|").split("|")]
+
+
+def test_table_of_a_small_run():
+    text = results_table.markdown(CASES / "values_small.csv", LIMITS, commit="abc123", date="2026-01-02")
+    header = cells(text, "Row")
+    assert header == ["Row", "Unit", "tt_27C_1v80", "ss_100C_1v71", "ss_m40C_1v71", "ff_m40C_1v89", "Limit"]
+    assert cells(text, "prbs_bits") == ["prbs_bits", "bits", "208", "192", "", "", "at least 127"]
+    assert cells(text, "eye_width")[2:] == ["", "0.52", "0.487", "", "at least 0.3"]
+    assert "abc123" in text and "2026-01-02" in text
+
+
+def test_worst_sample_against_the_limit():
+    text = results_table.markdown(CASES / "values_small.csv", LIMITS, commit="abc123", date="2026-01-02")
+    assert cells(text, "offset_residual")[2] == "2.35"
+    assert results_table.worst({"min": 127}, [208, 192]) == 192
+    assert results_table.worst({"min": 127}, [192, 208]) == 192
+    assert results_table.worst({"max": 8}, [2.35, 0.8]) == 2.35
+    assert results_table.worst({"max": 8}, [0.8, 2.35]) == 2.35
+
+
+def test_rows_follow_the_limits_file():
+    text = results_table.markdown(CASES / "values_small.csv", LIMITS, commit="abc123", date="2026-01-02")
+    names = [line.split("|")[1].strip() for line in text.splitlines()[2:] if line.startswith("| ")]
+    assert names == ["prbs_errors", "prbs_bits", "offset_residual", "eye_width"]
+
+
+def test_missing_column_fails(tmp_path):
+    with pytest.raises(TableError, match="value"):
+        results_table.read_values(CASES / "values_no_value.csv")
+    run = subprocess.run([sys.executable, str(ROOT / "tools/results_table.py"), str(CASES / "values_no_value.csv"),
+                          "--commit", "abc123", "--date", "2026-01-02"], capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "missing column" in run.stderr
+
+
+def test_garbled_or_unknown_values_fail(tmp_path):
+    garbled = tmp_path / "values.csv"
+    garbled.write_text("row,where,value,unit,netlist\nprbs_bits,tt_27C_1v80,many,bits,schematic\n")
+    with pytest.raises(TableError):
+        results_table.read_values(garbled)
+    unknown = tmp_path / "unknown.csv"
+    unknown.write_text("row,where,value,unit,netlist\nno_such_row,tt_27C_1v80,1,bits,schematic\n")
+    with pytest.raises(TableError):
+        results_table.markdown(unknown, LIMITS, commit="abc123", date="2026-01-02")
+    with pytest.raises(TableError):
+        results_table.read_values(tmp_path / "absent.csv")
+
+
+def test_readme_section_is_replaced(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# lane\n\n{results_table.BEGIN}\nold table\n{results_table.END}\n\nmore text\n")
+    results_table.replace_section(readme, "| new |\n")
+    assert readme.read_text() == f"# lane\n\n{results_table.BEGIN}\n| new |\n{results_table.END}\n\nmore text\n"
+    plain = tmp_path / "plain.md"
+    plain.write_text("# lane\n")
+    with pytest.raises(TableError):
+        results_table.replace_section(plain, "| new |\n")

@@ -1,0 +1,165 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import datetime
+import math
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+COLUMNS = ["row", "where", "value", "unit", "netlist"]
+BEGIN = "<!-- results table: tools/results_table.py -->"
+END = "<!-- end of results table -->"
+
+
+class TableError(RuntimeError):
+    pass
+
+
+# INPUTS
+def read_values(path):
+    """Rows of a signoff spec/values.csv, with the value as a number."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            missing = [name for name in COLUMNS if name not in (reader.fieldnames or [])]
+            if missing:
+                raise TableError(f"{path}: missing column {', '.join(missing)}")
+            rows = list(reader)
+    except OSError as error:
+        raise TableError(f"{path}: {error}") from None
+    if not rows:
+        raise TableError(f"{path}: no values")
+    for number, row in enumerate(rows, start=2):
+        try:
+            row["value"] = float(row["value"])
+        except (TypeError, ValueError):
+            raise TableError(f"{path}, line {number}: value {row['value']!r} is not a number") from None
+        if not math.isfinite(row["value"]) or not row["row"] or not row["where"]:
+            raise TableError(f"{path}, line {number}: incomplete row")
+    return rows
+
+
+def read_rows(path):
+    """Specification rows and corners of a limits file, in its order."""
+    try:
+        limits = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+    rows = {spec["name"]: spec for spec in limits.get("spec", [])}
+    corners = [corner["name"] for corner in limits.get("corner", [])]
+    if not rows or not corners:
+        raise TableError(f"{path}: no rows or no corners")
+    return rows, corners
+
+
+# TABLE
+def corner_of(where, corners):
+    for corner in corners:
+        if where == corner or where.startswith(corner):
+            return corner
+    raise TableError(f"value at {where!r}, which is not a corner of the limits file")
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    return " and ".join(parts) or "reported"
+
+
+def worst(spec, values):
+    """The value of a row that lies nearest its limit: the least against a min, else the greatest."""
+    return min(values) if "min" in spec and "max" not in spec else max(values)
+
+
+def number(value):
+    if value == int(value) and abs(value) < 1e6:
+        return f"{int(value)}"
+    return f"{value:.3g}"
+
+
+def table(values, rows, corners):
+    measured = {}
+    netlists = set()
+    for entry in values:
+        if entry["row"] not in rows:
+            raise TableError(f"row {entry['row']} is not in the limits file")
+        corner = corner_of(entry["where"], corners)
+        measured.setdefault(entry["row"], {}).setdefault(corner, []).append(entry["value"])
+        netlists.add(entry["netlist"])
+    shown = [name for name in rows if name in measured]
+    lines = ["| Row | Unit | " + " | ".join(corners) + " | Limit |",
+             "|---" * (len(corners) + 3) + "|"]
+    for name in shown:
+        spec = rows[name]
+        cells = []
+        for corner in corners:
+            found = measured[name].get(corner)
+            cells.append(number(worst(spec, found)) if found else "")
+        label = f"{name} (stretch)" if spec.get("stretch") else name
+        lines.append(f"| {label} | {spec.get('unit', '')} | " + " | ".join(cells) + f" | {limit_text(spec)} |")
+    return lines, sorted(netlists)
+
+
+def run_name(values_path, commit, date):
+    if not commit:
+        done = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+        if done.returncode:
+            raise TableError("no commit given and git could not name one")
+        commit = done.stdout.strip()
+    if not date:
+        stamp = Path(values_path).stat().st_mtime
+        date = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
+    return commit, date
+
+
+def markdown(values_path, limits_path, commit=None, date=None):
+    rows, corners = read_rows(limits_path)
+    lines, netlists = table(read_values(values_path), rows, corners)
+    commit, date = run_name(values_path, commit, date)
+    config = Path(limits_path).name.replace(".limits.toml", ".toml")
+    lines += ["", f"Run: `signoff run signoff/{config}` at commit {commit} on {date}, "
+                  f"netlist {', '.join(netlists)}. The worst value over a corner's samples is shown."]
+    return "\n".join(lines) + "\n"
+
+
+def replace_section(path, text):
+    """Put the table between the two markers of a Markdown file."""
+    path = Path(path)
+    document = path.read_text()
+    if document.count(BEGIN) != 1 or document.count(END) != 1 or document.index(BEGIN) > document.index(END):
+        raise TableError(f"{path}: needs one '{BEGIN}' line before one '{END}' line")
+    head, rest = document.split(BEGIN)
+    _, tail = rest.split(END)
+    path.write_text(f"{head}{BEGIN}\n{text}{END}{tail}")
+
+
+# MAIN
+def main():
+    parser = argparse.ArgumentParser(description="README results table from a signoff run's spec/values.csv.")
+    parser.add_argument("values", help="spec/values.csv of the run, e.g. build/signoff/lane/spec/values.csv")
+    parser.add_argument("--limits", default=str(ROOT / "signoff/lane.limits.toml"))
+    parser.add_argument("--commit", help="commit of the run (default: the checkout's HEAD)")
+    parser.add_argument("--date", help="date of the run (default: the date values.csv was written, UTC)")
+    parser.add_argument("--readme", help="replace the table between the markers of this file, not print it")
+    args = parser.parse_args()
+    try:
+        text = markdown(args.values, args.limits, args.commit, args.date)
+        if args.readme:
+            replace_section(args.readme, text)
+        else:
+            sys.stdout.write(text)
+    except TableError as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
