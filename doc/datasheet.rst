@@ -9,14 +9,21 @@ on the two phases of a 1.5 GHz clock. Each half has two slicers pre-biased at
 retiming latch. Every slicer and retiming latch is a current-steering CML
 latch with transmission-gate input isolation and a cross-coupled discharge
 pair. CML-to-CMOS converters hand both halves to a CMOS deserialiser that
-delivers 16-bit words at 187.5 MHz. The lane is hand-written SPICE on the
-SKY130 PDK. Everything on this page is from schematic simulation (junction
-areas and estimated wire loads, no layout yet) unless it says otherwise.
+delivers 16-bit words at 187.5 MHz. A shift DAC on the CTLE outputs moves all
+four slicer thresholds together during training and is off in service.
+
+The training logic (``rx_ctrl``, SystemVerilog) makes the last 16:32 step,
+calibrates the slicer offsets, searches h1 and holds the codes in an APB
+register block. The lane is hand-written SPICE on the SKY130 PDK, and a NumPy
+statistical model built from block simulations at each corner gives the eye
+and closes the training loop. Every figure on this page is from schematic
+simulation (junction areas and estimated wire loads, no layout yet) unless it
+says that it comes from the model.
 
 Ports
 -----
 
-.. list-table::
+.. list-table:: Receiver (``rx_lane``)
    :header-rows: 1
 
    * - Port
@@ -29,13 +36,14 @@ Ports
    * - ``ckinp``, ``ckinn``
      - in
      - 1.5 GHz differential clock, CML levels (common mode 1.55 V, ±0.2 V a
-       side); the even half samples on its rising edge
+       side). The even half samples on its rising edge.
    * - ``iref``
      - in
      - 50 µA reference current into the chip
    * - ``trim_ea[4:0]``, ``trim_eb[4:0]``, ``trim_oa[4:0]``, ``trim_ob[4:0]``
      - in
-     - slicer offset trims, offset binary, 16 is zero; A is the +h1 slicer
+     - slicer offset trims, offset binary, 16 is zero, a higher code raises
+       that slicer's threshold. A is the +h1 slicer.
    * - ``h1_e[4:0]``, ``h1_o[4:0]``
      - in
      - h1 magnitude codes of the even and odd halves
@@ -46,11 +54,16 @@ Ports
    * - ``force_en_e``, ``force_val_e``, ``force_en_o``, ``force_val_o``
      - in
      - pin one half's retiming latch to a value during calibration
+   * - ``shift[6:0]`` (``shift6`` to ``shift0``)
+     - in
+     - common threshold shift for the h1 search, offset binary, 64 is zero.
+       A code above 64 raises all four thresholds. Training only: the lane
+       runs at 64 in service, where the DAC carries no current.
    * - ``dout[15:0]``
      - out
      - received word, ``dout[2i]`` from the even half, ``dout[2i+1]`` from
-       the odd half, ``dout[0]`` the oldest bit; stable around the rising
-       edge of ``clk187``
+       the odd half, ``dout[0]`` the oldest bit. Stable around the rising
+       edge of ``clk187``.
    * - ``clk187``, ``clk94``
      - out
      - 187.5 MHz word clock and 93.75 MHz logic clock
@@ -58,6 +71,60 @@ Ports
      - supply
      - 1.8 V core supply, 1.8 V latch supply (slicers, muxes and retiming
        latches), ground
+
+.. list-table:: Training logic (``rx_ctrl``)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Clock
+     - Description
+   * - ``clk_187``, ``clk_94``
+     - in
+     -
+     - from the deserialiser (``clk187``, ``clk94``)
+   * - ``rst_n``
+     - in
+     -
+     - asserted asynchronously, released through a two-stage synchroniser in
+       each clock domain
+   * - ``din[15:0]``
+     - in
+     - ``clk_187``
+     - deserialiser word (``dout``)
+   * - ``word[31:0]``
+     - out
+     - ``clk_94``
+     - received word, ``word[0]`` the oldest bit
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr[7:0]``, ``pwdata[31:0]``
+     - in
+     - ``clk_94``
+     - APB register access
+   * - ``prdata[31:0]``, ``pready``, ``pslverr``
+     - out
+     - ``clk_94``
+     - APB read data and response, no wait states
+   * - ``trim_ea``, ``trim_eb``, ``trim_oa``, ``trim_ob`` [4:0]
+     - out
+     - ``clk_94``
+     - slicer trims to the lane
+   * - ``h1_e[4:0]``, ``h1_o[4:0]``
+     - out
+     - ``clk_94``
+     - h1 codes to the lane
+   * - ``shift[6:0]``
+     - out
+     - ``clk_94``
+     - common threshold shift to the lane, 64 outside the h1 search
+   * - ``cal``, ``force_en_e``, ``force_val_e``, ``force_en_o``,
+       ``force_val_o``
+     - out
+     - ``clk_94``
+     - calibration controls to the lane
+   * - ``train_done``, ``train_fail``
+     - out
+     - ``clk_94``
+     - training status, also in the STATUS register
 
 Operating conditions
 --------------------
@@ -91,20 +158,242 @@ Operating conditions
      - -40
      - low
 
+The slicer offset runs 24 fixed-seed mismatch samples at ``tt_27C_1v80``.
+The crossed corners below were run once, outside CI.
+
+Training
+--------
+
+Training starts when ``rst_n`` is released and again on every write of
+``CTRL.START``. The sequencer runs offset calibration, then the h1 search,
+each phase under its own time-out, and ends with ``train_done`` or with
+``train_fail`` and a cause in STATUS.
+
+- **Offset calibration.** ``cal`` is raised, so the CTLE's calibration pair
+  shorts the inputs inside the chip whatever the far end sends. h1 and the
+  shift are held at zero, and only the other half's retiming latch is
+  pinned, on the value that selects the slicer under test. A binary search
+  sets that slicer's trim from the share of ones among its own half's bit
+  positions (``din[2i]`` or ``din[2i+1]``) over 32 words. A slicer whose
+  share never crosses one half within the trim range is flagged, and
+  training fails with cause 1.
+- **Release and lock.** ``cal`` and the force are released, the words in
+  flight are discarded, and the sequencer waits for the PRBS7 checker to
+  lock. The checker seeds itself from received bits, counts a bit after
+  seven zeros as an error, and locks only after 8 words (256 bits) predicted
+  without an error, reseeding otherwise. A silent, constant or 1010 input
+  never locks it, and the phase ends in a lock time-out (cause 3).
+- **h1 search.** For each half the search bisects on the common shift for
+  the largest shift at which the half still has an error-free h1 code. At
+  each trial shift it scans the codes inside the last error-free range, and
+  a trial ends at its first error. The half's h1 is the centre of its range
+  at the final shift, rounded to the nearer code, and the shift then returns
+  to 64. The final shift and range of each half stay readable in RESULT_E
+  and RESULT_O.
+
+The logic differs from the planned algorithm in three places, each found
+with the words generator in the loop:
+
+- Six words (CONFIG.SETTLE) are discarded after every code change and after
+  the release, not two. With the model's deserialiser latency of two 16-bit
+  words the settle count must be at least 4, and six leaves two words of
+  margin.
+- A trial shift at which the other half makes any error counts as failing,
+  and the halves are searched even, odd, then even again. Counting the
+  searched half's errors only after a correct bit of the other half was not
+  enough, because the bits that close the range were then the ones skipped,
+  and h1 ended up to 9 codes high (``doc/failures/h1-search-other-half.md``).
+  With the odd h1 at zero the first even search stops low, so the third
+  search repeats it with both h1 codes set.
+- After the binary search, calibration also counts at the code above the
+  result when that code was not tried, and keeps whichever of the two has
+  its share of ones nearer one half. The plain search could keep a code a
+  whole step from ideal (``doc/failures/trim-search.md``).
+
+The register map below is copied from ``doc/registers.rst``, which also
+gives the access rules and the PHASE and CAUSE codes. A word is one
+``clk_94`` cycle (10.67 ns).
+
+.. list-table:: Register map
+   :header-rows: 1
+   :widths: 8 16 46 14 16
+
+   * - Address
+     - Name
+     - Fields
+     - Access
+     - Reset
+   * - 0x00
+     - CTRL
+     - [0] START: start or restart training.
+       [1] CLEAR: clear both error counters.
+     - write, reads 0
+     - 0
+   * - 0x04
+     - STATUS
+     - [0] BUSY. [1] DONE, as ``train_done``. [2] FAIL, as ``train_fail``.
+       [3] LOCKED, PRBS7 checker locked. [7:4] CAUSE.
+       [11:8] FLAGS, slicers whose share of ones never crossed one half
+       (bit 8 ea, 9 eb, 10 oa, 11 ob). [14:12] PHASE.
+     - read
+     - 0
+   * - 0x08
+     - TRAIN_TIME
+     - [15:0] ``clk_94`` cycles from the start of training to done or
+       fail, saturating
+     - read
+     - 0
+   * - 0x0C
+     - CONFIG
+     - [3:0] SETTLE: words discarded after every code change and after the
+       release of ``cal`` and the force, before words are counted
+     - read, write
+     - 6
+   * - 0x10
+     - TRIM
+     - [4:0] TRIM_EA. [12:8] TRIM_EB. [20:16] TRIM_OA. [28:24] TRIM_OB.
+       Offset binary, 16 is zero, a higher code raises the threshold.
+     - read, write when idle
+     - 16 each
+   * - 0x14
+     - H1
+     - [4:0] H1_E. [12:8] H1_O.
+     - read, write when idle
+     - 0
+   * - 0x18
+     - SHIFT
+     - [6:0] SHIFT, offset binary, 64 is zero and is the service value
+     - read, write when idle
+     - 64
+   * - 0x1C
+     - CALFORCE
+     - [0] CAL. [1] FORCE_EN_E. [2] FORCE_VAL_E. [3] FORCE_EN_O.
+       [4] FORCE_VAL_O.
+     - read, write when idle
+     - 0
+   * - 0x20
+     - RESULT_E
+     - [6:0] FINAL_SHIFT, the largest shift code at which the even half
+       had an error-free h1 code while the odd half made no error.
+       [12:8] RANGE_LOW and [20:16] RANGE_HIGH, the error-free h1 codes at
+       that shift.
+     - read
+     - 64, 0, 0
+   * - 0x24
+     - RESULT_O
+     - The same for the odd half.
+     - read
+     - 64, 0, 0
+   * - 0x28
+     - ERRORS_E
+     - [23:0] errors of the even bits while the checker is locked,
+       saturating. Cleared by CTRL.CLEAR and by the start of training.
+     - read
+     - 0
+   * - 0x2C
+     - ERRORS_O
+     - [23:0] the same for the odd bits.
+     - read
+     - 0
+   * - 0x30
+     - TIMEOUT_CAL
+     - [15:0] words allowed for offset calibration
+     - read, write
+     - 2000
+   * - 0x34
+     - TIMEOUT_LOCK
+     - [15:0] words allowed for the checker to lock after calibration
+     - read, write
+     - 1024
+   * - 0x38
+     - TIMEOUT_SEARCH
+     - [15:0] words allowed for each h1 search of one half
+     - read, write
+     - 2000
+
+The logic bench (``signoff sim signoff/lane.toml logic``, cocotb on Icarus)
+closes the RTL around the words generator, which turns the codes into
+deserialised words from a front-end record with seeded noise. It reads the
+records in ``tests/cases`` (``frontend_CORNER.json``), whose notes say where
+each came from. The reset test (``signoff sim signoff/lane.toml reset``)
+counts unknown output bits after reset in Icarus.
+
+.. list-table:: Logic bench and reset test (development runs, RTL on Icarus)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Logic bench cases, checks
+     - 19, 134
+     -
+   * - Failed checks (``logic.failures``)
+     - 0
+     - 0
+   * - Training time, ordinary case, seed 11, µs (tt, ss 100 °C,
+       ss -40 °C, ff -40 °C)
+     - 26.2, 22.7, 23.1, 29.4
+     - 35 (designed)
+   * - Unknown output bits after reset, over 513 samples
+       (``reset.unknown_outputs``)
+     - 0
+     - 0
+
+The cases are: ordinary training at each corner's record (the ff_m40C_1v89
+case also checks that the odd half errs during the first even search);
+exactly one half pinned while a slicer is calibrated, with the other half's
+bits toggling; the far end sending through calibration; a slicer offset
+beyond the trim range (cause 1, only that slicer flagged); known offsets of
++20 mV even A and -20 mV odd B; an open eye with h1 = 30 mV and with
+h1 = 0.5 mV; a far end that starts late (locks only after it starts) and one
+that never starts (cause 3); a silent far end with residual offsets of both
+signs, all positive and all negative (never locks, cause 3); an eye taller
+than the shift range (cause 7); phase time-outs; register reads, writes and
+overrides; and reset in the middle of training. Every trim must be the code
+nearest its ideal within 0.6 step, and every h1 must lie within one step of
+the centre of the model's own window at the logic's final shift.
+
+.. image:: training_ss_m40C_1v71.png
+   :alt: trims, h1 codes and shift against time during training at ss_m40C_1v71
+
+The trace above is the model bench's training at ``ss_m40C_1v71``
+(``make model``, which runs
+``signoff sim signoff/lane.toml model --corner ss_m40C_1v71``, RTL on the
+model).
+
 Lane results
 ------------
 
-The lane bench (``bench/lane.py``, run by ``signoff sim signoff/lane.toml
-lane --corner CORNER`` and by CI at every corner) simulates the whole receiver
-on transistors: it probes an isolated pulse to find the clock path delay, the
-TG lead and the cursors at the slicer input, derives the h1 and trim codes
-from the simulated pulse response and the simulated DAC steps
-(``bench/slicer_threshold.sp``), sets the bench clock phase so that the even
-TG closes at the pulse peak, and runs 250 PRBS7 bits. 192 to 208 bits are
-compared after the channel delay, deserialiser latency and word alignment.
-The figures are from the schematic.
+One script, ``bench/lane.py``, is both the ``model`` and the ``lane`` bench.
+At its corner it runs the block decks through the corner's PDK header and
+the lane netlist: the front end's AC response (``ctle_response``), slicer
+noise (``latch_noise``), the clock path delay and TG lead (``clock_path``,
+``tg_lead``), latch clock-to-Q (``latch_tcq``), the trim, h1 and shift steps
+with the slicer offsets (``dac_steps``), and the droop clock-to-Q change
+(``droop``). It builds the statistical model from those figures, runs the RTL
+training in Icarus closed around the model's words generator (seed 1), and
+prints the eye, the training time and the codes. As the lane bench it goes
+on to the whole transistor lane:
 
-.. list-table::
+- the bench clock phase puts the even sampling instant at the model's eye
+  centre, from the clock path delay measured at that corner;
+- the trained trims and h1 codes drive the lane, with the shift at 64;
+- the transmitter holds zero differential through the operating point and
+  3 ns of idle, then sends 250 PRBS7 bits through the channel and pads;
+- the deserialised bits are compared with those sent after the channel
+  delay, deserialiser latency and word alignment, and energy is taken from
+  ``vdd`` and ``vddl`` over the compared words;
+- the sampling margin is the least distance of the slicer input from its
+  threshold over the compared bits, read on transistors at the lane's own TG
+  closes with the thresholds at the trained codes, and computed by the model
+  for the same bits with no noise. The agreement is the magnitude of the
+  model's margin less the transistors', in percent of the transistors'.
+
+The bench fails when the mean pad differential over the compared bits
+exceeds 5 mV, which would mean a charged coupling capacitor. Nothing in the
+lane run comes from a whole-lane probe or from codes derived by the bench.
+
+.. list-table:: Lane figures (``signoff sim signoff/lane.toml lane --corner CORNER``, schematic)
    :header-rows: 1
 
    * - Figure
@@ -113,63 +402,624 @@ The figures are from the schematic.
      - ss -40 °C
      - ff -40 °C
      - Limit
-   * - PRBS7 bit errors
+   * - PRBS7 bit errors (``errors``)
      - 0
+     - CI
+     - CI
+     - CI
      - 0
-     - 0
-     - 0
-     - 0
-   * - Bits compared
-     - 192
+   * - Bits compared (``bits_compared``)
      - 208
-     - 192
-     - 192
+     - CI
+     - CI
+     - CI
      - 127
-   * - Energy per bit, pJ (``vdd`` and ``vddl``, clock path and
-       deserialiser included)
-     - 15.1
-     - 13.4
-     - 13.5
-     - 16.7
+   * - Energy per bit, pJ, ``vdd`` and ``vddl``, clock path and
+       deserialiser included (``energy_pj_per_bit``)
+     - CI
+     - CI
+     - CI
+     - CI
      - 25 at tt
+   * - Sampling margin, model, mV (``model_margin_mv``)
+     - 212.5
+     - CI
+     - CI
+     - CI
+     -
+   * - Sampling margin, transistors, mV (``margin_mv``)
+     - 224.4
+     - CI
+     - CI
+     - CI
+     -
+   * - Margin agreement, % (``margin_error_pct``)
+     - 5.3
+     - CI
+     - CI
+     - CI
+     - 20
+   * - Trained trims ea, eb, oa, ob
+     - CI
+     - CI
+     - CI
+     - CI
+     -
+   * - Trained h1 even, odd
+     - CI
+     - CI
+     - CI
+     - CI
+     -
+   * - Bench clock phase, ps (``phase_ps``)
+     - CI
+     - CI
+     - CI
+     - CI
+     -
+   * - Mean pad differential over the compared bits, mV (``pad_mean_mv``)
+     - CI
+     - CI
+     - CI
+     - CI
+     - 5
+
+The tt figures are from a development run of the lane bench at
+``tt_27C_1v80`` made with a stand-in for the ``dac_steps`` deck, so its
+codes, phase and energy are not given. The CI run replaces every figure in
+this table.
+
+.. image:: eye_tt_27C_1v80.png
+   :alt: slicer input folded on two UI, lane bench at tt_27C_1v80
+
+The eye above is the lane bench's slicer input at ``tt_27C_1v80``, folded on
+two UI over the compared bits.
+
+Statistical model
+-----------------
+
+The model is a chain of NumPy stages, one module each, fed by the block
+decks of its corner.
+
+- **Pulse response.** The response at the slicer input to one symbol is the
+  inverse FFT, on a 0.5 ps grid over 40 ns, of the transmitter's 0.8 V
+  trapezoid with 40 ps edges, the transmitter pad
+  (H_tx = Z / (50 + Z), Z = 50 ohm parallel 200 fF), twice the channel's S21
+  with its full delay, and the simulated front end from ``ctle_response``
+  (pads, termination, CTLE, shift DAC at code 64 and both DFE halves as
+  load).
+- **Sampling instants.** Each half samples at the later of its TG close and
+  its latch CML edge: t_e = 20 ps + delay + max(lead, 0) after the bench
+  clock phase, and the odd half one UI later with its own delay and lead.
+  Their difference less one UI is the odd half's skew.
+- **Cursors and ISI.** The slicer input is y_n = sum_k c_k a_(n-k), with
+  c_k = p(tau + k UI), 3 pre-cursors and 40 post-cursors, and a in {-1, +1}.
+  The threshold is the slicer's offset plus s_trim (trim - 16) plus or minus
+  s_h1 h1, with slicer A after a decided 1. The ISI distribution is the
+  convolution of the two-point distributions of every cursor except c0 and
+  c1, on a 0.05 mV grid, for equiprobable random data.
+- **Noise and BER.** At one phase the BER is the mean, over the previous bit
+  and the ISI distribution, of Phi(-(c0 + c1 a_(n-1) - theta + D) / sigma)
+  for a 1 and Phi((-c0 + c1 a_(n-1) - theta + D) / sigma) for a 0, where
+  D is the ISI term, theta the chosen slicer's threshold at the trained
+  codes and sigma the ``latch_noise`` figure.
+- **Jitter.** The static BER is averaged over a Gaussian of 2 ps rms around
+  two Diracs at ±DJ/2, where DJ is the droop bench's clock-to-Q change.
+  The transition density is 0.5 (random data), so jitter alone closes a
+  clean eye at UI - 2 x 6.94 sigma at 1e-12, against 7.03 sigma for a
+  density of 1.
+- **Eye.** Both halves share one clock phase, so the BER over phase is the
+  worse of the even half at tau and the odd half at tau plus its skew. The
+  eye width is the span around the lowest BER where it stays at or below
+  1e-12, and its centre is the midpoint.
+- **Sampling phase.** The phase is the fixed point at which the eye centre,
+  with h1 held at c1 of that phase, returns the same phase, because that is
+  where training puts h1.
+- **Sampling margin.** The least of a_n (y_n - theta_n) over the compared
+  bits, at the trained codes with no noise.
+
+We note these limits of the model:
+
+- The AC response misses a transient at the TG close. In a clocked transient
+  at tt the slicer input jumps about 30 mV as the TG closes (308 mV peak,
+  against 274 mV from the AC model and 270 mV with the TGs held), so the
+  model's main cursor is about 11% under the first lane's whole-lane probes.
+  The sampling margins still agree within 5.3% at tt.
+- ``noise_mv_rms`` is the input-referred noise of the front end and slicer
+  together (0.79 mV at tt, of which the slicer alone gives 0.64 mV).
+- There is no mismatch at a corner, so the calibration-pair offset equals
+  the signal-pair offset, and the residual offset is that of the trained
+  codes against the ``dac_steps`` offsets.
+- The model samples about 25 ps before the pulse peak, so h1 at the sample
+  is 25 to 40 mV.
+
+.. list-table:: Model figures (``signoff sim signoff/lane.toml model --corner CORNER``, model from schematic block decks)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss 100 °C
+     - ss -40 °C
+     - ff -40 °C
+     - Limit
+   * - Eye width at 1e-12, UI (``eye_width_ui``)
+     - 0.725
+     - 0.754
+     - 0.774
+     - 0.689
+     - 0.3 at slow corners (stretch 0.4)
    * - Main cursor at the slicer input, mV
-     - 302
-     - 349
-     - 360
-     - 247
+     - 263.8
+     - 310.6
+     - 329.5
+     - 215.0
      - budget 150 at slow corners
    * - First post-cursor at the sampling phase, mV
-     - 13.4
-     - 2.5
-     - 9.3
-     - 24.9
+     - 32.1
+     - 40.4
+     - 25.0
+     - 33.2
      -
-   * - Least distance from the threshold at the slicer input, mV
-     - 249
-     - 278
-     - 317
-     - 184
+   * - Noise at the slicer input, mV rms
+     - 0.77
+     - 0.87
+     - 0.63
+     - 0.70
      -
-   * - Bench clock to even TG close, ps
-     - 358
-     - 434
-     - 514
-     - 286
+   * - Dual-Dirac jitter from droop, ps
+     - 3.06
+     - 3.99
+     - 2.63
+     - 2.44
      -
-   * - TG lead, ps
-     - 23.5
-     - 32.3
-     - 28.5
-     - 15.9
-     - budget 15 to 40
-   * - Mean pad differential over the compared bits, mV
-     - 0.10
-     - 0.31
-     - 0.01
-     - 0.01
-     - 5 (the bench fails above it)
+   * - Training time, µs (``training_us``)
+     - 33.8
+     - 29.3
+     - 22.5
+     - 24.6
+     - 50
+   * - Trims ea, eb, oa, ob
+     - 17, 15, 17, 15
+     - 17, 15, 17, 15
+     - 15, 15, 15, 15
+     - 17, 15, 17, 15
+     -
+   * - h1 even, odd
+     - 7, 5
+     - 11, 11
+     - 8, 8
+     - 8, 8
+     -
+   * - Bench clock phase, ps
+     - 230.2
+     - 160.4
+     - 70.5
+     - 289.1
+     -
+   * - Sampling margin, model, mV
+     - 206.7
+     - 270.7
+     - 285.0
+     - 158.4
+     -
 
-The lane draws about 45 mW at tt, against the 50 mW of the energy plan.
+These are development runs made before the trim DAC was widened and the mux
+tail grown (both below), and CI replaces them. At ``ss_m40C_1v71`` the BER
+stays below 1e-30 over ±0.36 UI of the centre.
+
+.. image:: bathtub_ss_m40C_1v71.png
+   :alt: BER against phase, model at ss_m40C_1v71
+
+The bathtub above is the model bench at ``ss_m40C_1v71`` (``make model``).
+
+Shift DAC
+---------
+
+The shift DAC is a push-pull current DAC on the CTLE outputs. Above code 64
+it sinks from ``outp`` and pushes the same current into ``outn``, which
+raises all four thresholds, and below 64 it does the reverse. Each bank
+carries as many 10 µA units (W = 2 µm, L = 2 µm) as the code lies from 64,
+and an extra unit gives code 63 its step. The unit current is set by the
+8 mV step limit at ``ss_100C_1v71``.
+
+- The banks have their own gate line, fed by a 200 µA mirror from ``vbn``
+  into 20 diode units. The mirror is cut at code 64 and the line pulled to
+  ``vss``, so the DAC draws no current in service and code changes do not
+  kick ``vbn``, which every tail shares.
+- Each bit switches its units' gates between that line and ``vss`` through
+  an lvt NMOS sized to the bit, while the sources stay at ``vss``, so no
+  node floats.
+- The PMOS sources (44 µm lvt) run in triode with about 0.2 V left at full
+  scale, each copying an 8-finger replica whose drain is held at the
+  output's own voltage by a matched level device and cascode. A saturated
+  source would have needed about 300 µm and loaded each output with about
+  100 fF.
+- A zero detect opens the sink's ``outp`` switch at code 64, so both outputs
+  carry the same load in service. That is about 30 fF on each output and
+  0.25 dB of CTLE gain at 1.5 GHz (``ctle_ac`` at tt with the DAC added,
+  schematic). The model's front-end response includes it.
+- At code 64 every switch on an output side is open, and minimum-size
+  devices tie the internal nodes to ``vss`` or ``vdd``. Nodes left to
+  leakage there more than doubled the CPU time of every front-end transient
+  and could stop a run (``doc/failures/shift-dac-off-cost.md``).
+
+.. list-table:: Shift DAC (``signoff sim signoff/lane.toml shift_dac --corner CORNER``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss 100 °C
+     - ss -40 °C
+     - ff -40 °C
+     - Budget
+   * - Range at the slicer input, mV (``shift_range_mv``)
+     - 372.5
+     - 423.9
+     - 378.5
+     - 329.0
+     - least distance from threshold + 30
+   * - Least distance from threshold + 30 mV, mV (first lane)
+     - 279
+     - 308
+     - 347
+     - 214
+     -
+   * - Largest, smallest step, mV (``shift_step_max_mv``,
+       ``shift_step_min_mv``)
+     - 6.36, 4.98
+     - 7.57, 5.45
+     - 6.29, 4.91
+     - 5.71, 4.39
+     - 8
+   * - Slicer input common mode change against code 64, mV
+       (``cm_change_mv``)
+     - 2.78
+     - 5.90
+     - 3.52
+     - 2.52
+     - 10
+   * - Change between 36 and 57 ns after a code change, mV
+       (``shift_settle_mv``)
+     - 0.023
+     - 0.052
+     - 0.020
+     - 0.013
+     -
+   * - Current at code 64, µA (``shift_off_current_ua``)
+     - 0.049
+     - 0.279
+     - 0.0007
+     - 0.006
+     -
+
+The bench steps the codes in a transient, 60 ns a code, because a DC sweep
+does not converge at ``ff_m40C_1v89`` (``doc/failures/ff-operating-point.md``).
+It takes 124 to 144 CPU s a corner and is not a CI bench.
+
+The model reads the DAC steps from a quick deck, ``dac_steps``, which runs
+the slicers at the CTLE's own output common mode through the CTLE load
+resistor with real TG clocks. The trim step of A comes from codes 0 and 16,
+of B from 16 and 31, the h1 step from codes 0 and 16, and the shift step
+from codes 64 and 127 at the CTLE and shift DAC operating point. A step with
+the wrong sign is not printed, so the model bench fails on it.
+
+.. list-table:: DAC steps for the model (``signoff sim signoff/lane.toml dac_steps --corner CORNER``, schematic)
+   :header-rows: 1
+
+   * - Figure, mV
+     - tt
+     - ss 100 °C
+     - ss -40 °C
+     - ff -40 °C
+   * - Threshold of A, B at trim 16 (``offset_a_mv``, ``offset_b_mv``)
+     - -0.66, 0.66
+     - -1.41, 1.41
+     - 0.09, 0.09
+     - -0.28, 0.66
+   * - Trim step of A, B (``trim_step_a_mv``, ``trim_step_b_mv``)
+     - 3.17, 3.21
+     - 2.96, 3.00
+     - 3.08, 3.06
+     - 3.80, 3.79
+   * - h1 step, A and B mean (``h1_step_mv``)
+     - 3.49
+     - 3.73
+     - 3.33
+     - 3.66
+   * - Shift step (``shift_step_mv``)
+     - 5.91
+     - 6.73
+     - 6.01
+     - 5.22
+
+These steps agree with ``slicer_threshold`` within 1 to 4% when that bench is
+run at the same common mode (``slicer_threshold`` holds its slicers at
+1.45 V).
+
+Slicer offset
+-------------
+
+A 6-sample mismatch run of ``slicer_threshold`` at tt first gave a raw
+offset of about 15 mV sigma against the 8 mV design figure, with a trim
+range of about ±36 mV. Most of that was a netlisting error. The multi-finger
+devices carried their count as ``m`` only, while the PDK's device
+subcircuits scale the threshold mismatch by the square root of
+l · w · mult and never see ``m``, so each device drew the spread of a single
+finger. Every device with ``m`` above 1 now also carries ``mult`` equal to
+``m`` (mismatch only, the nominal circuit is unchanged).
+
+With that fixed, the raw offset at the slicer input with the CTLE signal
+path included is still 11.3 mV sigma. We mismatched each group of devices
+alone to see where it comes from. These were design runs outside the
+benches, at tt on the schematic: 100 operating points of the front end for
+the CTLE groups, and 10 transient samples of the slicer for the rest.
+
+.. list-table:: Offset sources
+   :header-rows: 1
+
+   * - Devices mismatched
+     - Sigma, mV
+     - Referred to
+     - Run
+   * - CTLE load resistors
+     - 8.9
+     - CTLE output
+     - 100 operating points
+   * - CTLE signal pair
+     - 2.1
+     - CTLE output
+     - 100 operating points
+   * - CTLE tails
+     - 1.9
+     - CTLE output
+     - 100 operating points
+   * - latch input pair
+     - 4.0
+     - pads
+     - 10 samples
+   * - latch regeneration pair
+     - 2.3
+     - pads
+     - 10 samples
+   * - trim DAC at code 16
+     - 0.3
+     - pads
+     - 10 samples
+   * - rest of the latch, h1 DAC, mux and clocks
+     - 3.7
+     - pads
+     - 10 samples
+
+The CTLE loads dominate. Calibration removes their offset, because the
+calibration pair shares the loads, but the trim range must still reach it.
+Growing the latch pairs would have removed little of the total, so we
+widened the trim DAC instead: its sink grows from 9 to 13 units and its
+cascode from 4 x 4.5 µm to 5 x 5.2 µm, at the same current density. The
+budget is now a step of at most 4 mV and a range of at least 4 sigma of the
+raw offset (45 mV) each way, at every corner. The larger DAC current moved
+the slicer clock-to-Q and the retiming setup by under 0.1 ps at tt and
+``ss_100C_1v71``.
+
+.. list-table:: Trim and h1 DACs (``signoff sim signoff/lane.toml slicer_threshold --corner CORNER``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss 100 °C
+     - ss -40 °C
+     - ff -40 °C
+     - Budget
+   * - Trim step, mV (``trim_step_mv``)
+     - 3.31
+     - 3.33
+     - 3.31
+     - 3.56
+     - 4
+   * - Trim range, mV (``trim_range_neg_mv``, ``trim_range_pos_mv``)
+     - -52.3, +49.3
+     - -52.8, +50.1
+     - -51.5, +49.1
+     - -54.6, +51.1
+     - ±45
+   * - h1 step, mV (``h1_step_mv``)
+     - 3.94
+     - 4.63
+     - 4.08
+     - 3.69
+     - 5
+   * - h1 range, mV (``h1_range_mv``)
+     - 121.1
+     - 140.6
+     - 120.6
+     - 110.9
+     - 100
+
+The narrowest side, +49.1 mV at ``ss_m40C_1v71``, is 4.3 sigma. Over
+mismatch (6 fixed-seed samples of ``slicer_threshold`` at tt, 12 slicers,
+through a copy of the configuration with sample rows, schematic)
+the trim step ranges from 3.31 to 3.75 mV, the trim range from -51.8 to
+-53.2 mV and +47.8 to +49.6 mV, the h1 step from 3.99 to 4.88 mV and the h1
+range from 117.7 to 122.4 mV.
+
+The offset bench (``bench/offset.sp``) calibrates and measures each sample
+inside one ngspice run, so the sample keeps its mismatch draw. It holds the
+far end behind its source impedance and coupling capacitors, the pads, the
+termination, the bias, the CTLE and the real even ``dfe_half`` with its
+``cml2cmos``. The odd select is held on A by a source at CML levels in place
+of the pinned odd retiming latch, and the odd slicers are reduced to their
+TG and input-pair load. With ``cal`` high and h1 at zero, the bench runs the
+logic's 5-bit binary search on slicer A through the calibration pair, then
+releases ``cal`` and bisects the pad differential for the threshold through
+the signal pair, at the calibrated code and at code 16, referred to the
+slicer input through that sample's CTLE gain.
+
+.. list-table:: Offset over mismatch (``signoff sim signoff/lane.toml offset --corner tt_27C_1v80``, 24 samples, seeds 1 to 24, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Residue after calibration, worst sample, mV (``residual_mv``)
+     - 5.27 (sample 16)
+     - 8
+   * - Residue, range over the samples, mV
+     - 0.13 to 5.27
+     -
+   * - Raw offset, range, mV (``raw_mv``)
+     - -33.27 to +28.35
+     -
+   * - Raw offset, sigma, mV
+     - 11.3
+     - reported
+
+The bench mirrors only the plain binary search, not the logic's final trial
+at the code above, so its residue can be up to one step where the logic's is
+about half a step. The shift DAC, which carries no current at code 64, is
+left out of this bench and a 4 fF wire estimate stands for its stub. The
+bench was set up while the DAC still doubled the CPU time of a front-end
+transient.
+
+Droop and select loop
+---------------------
+
+The three benches hold two DFE halves connected as in the lane, with TG
+clocks from 40 ps sources behind 50 ohm.
+
+- **Droop** (``bench/droop.sp``). ``vddl`` comes through the bench package
+  model. h1 is off and the trims are at zero, and 10 mV alternating reaches
+  the slicer input through 200 ohm. One run has a
+  quiet supply and six runs put the neighbour's 30 mA step at six positions
+  T/6 apart over one clock period. The clock-to-Q of slicer A of each half
+  is taken from the CML clock zero crossing to half the held output, and
+  each edge is compared with the same edge of the quiet run.
+  ``tcq_shift_ps`` is the largest change. ``droop_mv`` is, for each step
+  position, the droop at that position's lowest regeneration edge, and the
+  least of those over the positions. If any slicer decides wrong, neither
+  figure is printed. ``--at discharge=0`` scales the five discharge devices
+  of every latch to 1e-6 for the comparison without the pair.
+- **Select loop** (``bench/loop.sp``). The two halves are cross-coupled as
+  in ``rx_lane`` with h1 at code 8, and slicer A's threshold is found by a
+  7-step bisection. Eight measured bits, two for each half and direction,
+  put the selected slicer 10 mV past its threshold after an opposite
+  sample, with the two slicers disagreeing and the select toggling.
+- **Pinned half** (``bench/pinned.sp``). The odd half is pinned to 1 by its
+  own force, then the even half to 0, and the retimed outputs are read
+  200 ps after each TG close.
+
+The slack of a bit is the retiming latch's TG close (``tgx`` falling through
+``vdd``/2) less the time at which the mux output reaches its settled level,
+less the retiming setup. The settled level is 80% of each signal's swing,
+taken from bits at 150 mV. The setup comes from two replica halves whose TGs
+close later in each period (19 steps of 8.3 ps) at 10 mV, as the
+data-to-close time at which the delay from data settled to Q grows by 10%.
+The row takes the least over the bits. All times below are from the
+capturing slicer's TG close.
+
+.. list-table:: Droop (``signoff sim signoff/lane.toml droop --corner CORNER``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss 100 °C
+     - ss -40 °C
+     - ff -40 °C
+     - Limit
+   * - Droop at a regeneration edge, mV (``droop_mv``)
+     - 58.5
+     - 58.5
+     - 58.2
+     - 58.5
+     - 50 at least
+   * - Clock-to-Q change, with the discharge pair, ps (``tcq_shift_ps``)
+     - 3.18
+     - 4.08
+     - 2.46
+     - 2.52
+     - 10 (stretch 5)
+   * - Clock-to-Q change, without the pair (``--at discharge=0``), ps
+     - 3.81
+     - 5.89
+     - 2.93
+     - 2.70
+     -
+   * - Quiet clock-to-Q at 10 mV, with, without the pair, ps
+       (``tcq_quiet_ps``)
+     - 114.7, 120.5
+     - 154.2, 164.2
+     - 106.5, 108.3
+     - 87.2, 89.6
+     -
+
+The discharge pair takes 0.2 to 1.8 ps off the droop change and 1.8 to
+10 ps off the quiet clock-to-Q, most at ``ss_100C_1v71``. At that corner the
+largest change comes while ``vddl`` falls fast, at an edge only 30.7 mV low,
+so the largest change and the deepest edge are different instants.
+
+.. list-table:: Select loop, worst bit (``signoff sim signoff/lane.toml loop --corner CORNER``, schematic)
+   :header-rows: 1
+
+   * - Figure, ps
+     - tt
+     - ss 100 °C
+     - ss -40 °C
+     - Limit
+   * - Slack (``slack_ps``)
+     - 116.8
+     - 54.6
+     - 90.7
+     - 30 at slow corners
+   * - Selected slicer settled (``decision_settle_ps``)
+     - 168.1
+     - 216.9
+     - 156.3
+     -
+   * - Select settled (``select_settle_ps``)
+     - -131.1
+     - -93.1
+     - -99.1
+     -
+   * - Mux output settled (``settle_ps``)
+     - 203.5
+     - 259.4
+     - 223.8
+     -
+   * - Retiming TG close (``close_ps``)
+     - 333.3
+     - 333.3
+     - 333.3
+     -
+   * - Retiming setup (``setup_ps``)
+     - 12.9
+     - 19.4
+     - 18.8
+     -
+   * - Capture errors (``capture_errors``)
+     - 0
+     - 0
+     - 0
+     - 0
+
+The select settles 93 to 131 ps before the capturing slicer's TG closes, so
+the slicer path sets the slack. The extracted slack comes with
+the drawn ``dfe_half``.
+
+The first loop run gave 29.3 ps at ``ss_100C_1v71``, because the mux output
+settled 75 ps behind the selected slicer (``doc/failures/select-loop-slack.md``).
+We grew the ``sel_mux`` tail from 12 to 18 units (0.6 to 0.9 mA) and cut its
+loads to 2/3 of their resistance, which gave 55.6 ps and left the slicers,
+the DAC steps and the TG lead as they were. A larger ``ck2cml`` tail gave
+only 41.5 ps and moved the TG lead. The change has these side effects:
+
+- the two muxes draw about 0.6 mA more from ``vddl`` (about 1 mW);
+- at ``ss_m40C_1v71`` the larger tail runs with about 0.09 V across it, and
+  the mux swing falls from 332 to 295 mV, which the retiming latch still
+  resolves;
+- the mux delays fall at every corner (DFE half table below).
+
+The pinned-half bench gives ``toggles_other`` = 10, ``toggles_pinned`` = 0
+and ``pinned_wrong`` = 0 at all four corners
+(``signoff sim signoff/lane.toml pinned --corner CORNER``, schematic), so
+exactly one half is pinned and the other half's bits still toggle.
 
 Block results
 -------------
@@ -223,6 +1073,9 @@ the schematic. Budgets are the architecture's.
      - 0.066
      - 0.035
      - 1
+
+The ``ctle_ac`` figures are without the shift DAC, whose load is given
+under Shift DAC.
 
 .. list-table:: Clock path
    :header-rows: 1
@@ -298,41 +1151,23 @@ the schematic. Budgets are the architecture's.
      - 20.4
      - 30
    * - Mux data to output, ps (``mux_delay``)
-     - 28.7
-     - 35.7
-     - 30.6
-     - 21.7
+     - 20.0
+     - 24.6
+     - 20.8
+     - 15.1
      - 80
    * - Mux select to output, ps (``mux_delay``)
-     - 66.9
-     - 84.6
-     - 75.4
-     - 51.7
+     - 53.0
+     - 67.7
+     - 59.8
+     - 40.4
      - 90
-   * - Trim step, mV (``slicer_threshold``, R9)
-     - 2.56
-     - 2.56
-     - 2.40
-     - 2.56
-     - 3
-   * - Trim range, mV (``slicer_threshold``, R9)
-     - -38.6, +36.3
-     - -38.6, +36.8
-     - -38.1, +36.1
-     - -40.4, +37.8
-     - ±32
-   * - h1 step, mV (``slicer_threshold``, R9)
-     - 3.94
-     - 4.56
-     - 4.08
-     - 3.69
-     - 5
-   * - h1 range, mV (``slicer_threshold``, R9)
-     - 120.9
-     - 140.4
-     - 120.6
-     - 110.6
-     - 100
+   * - Mux output swing, mV (``mux_delay``)
+     - 370
+     - 349
+     - 295
+     - 330
+     -
    * - Discharge device under the high output, share of the other, %
        (``discharge``, R8)
      - 0.014
@@ -352,6 +1187,10 @@ the schematic. Budgets are the architecture's.
      - 0
      - 0
      - 0
+
+The mux rows are from runs after the ``sel_mux`` change. The ``latch_tcq``
+figures at tt and ``ss_100C_1v71`` were rerun after the trim DAC was widened
+and did not move. ``dfe_pair`` ran before both changes.
 
 .. list-table:: CML to CMOS and deserialiser
    :header-rows: 1
@@ -388,24 +1227,267 @@ the schematic. Budgets are the architecture's.
      - 6.0
 
 The figures in bold miss their budget. None of them is a row of the
-specification, and each is taken up where it bears on a row (slicer
-clock-to-Q and setup on the select-loop slack, the gap and skew on the
-sampling instant).
+specification. The slicer clock-to-Q and the retiming setup bear on the
+select-loop slack, which the loop bench measures directly, and the gap and
+skew bear on the sampling instant, which the lane bench checks.
 
-Bench CPU time, one corner, from the development runs of each deck: term and
-CTLE AC under 1 s, calibration residue 6 s, clock path 40 s, TG gap 40 s,
-TG lead 20 s, latch clock-to-Q 45 s, discharge 3 s, two-half DFE 150 s, mux
-delay 4 s, slicer threshold 300 to 450 s, cml2cmos 1 s, deserialiser 90 to
-175 s. The lane bench takes 1481 to 1595 CPU s a corner,
-which covers four probe runs, the threshold deck and the 250-bit lane, against
-the plan's 250 s for the lane alone. CI runs the four corners in parallel.
+Crossed corners
+---------------
+
+The specification's ranges also allow pairings that the locked corners do
+not hold. We ran every block's shortest bench once, outside CI, at six
+crossings from their own configuration (``bench/crossed/crossed.toml``, run
+by ``make -C bench/crossed crossed``, which calls
+``signoff sim bench/crossed/crossed.toml BENCH --corner CROSSING`` for each
+bench). The crossings are slow and cold at 1.89 V with res and cap high
+(``ss_m40C_1v89``), fast and hot at 1.71 V with res and cap low
+(``ff_100C_1v71``), and the passives set against the devices
+(``ss_27C_1v71_rclow``, ``ff_27C_1v80_rchigh``, ``tt_27C_1v80_rchigh``,
+``tt_27C_1v80_rclow``). ``doc/crossed_corners.rst`` gives every figure and
+its CPU time. The figures below are from the schematic, with the latch
+benches run after the ``sel_mux`` change.
+
+.. list-table:: Figures at the crossings that bear on a row or missed a budget
+   :header-rows: 1
+
+   * - Figure (bench)
+     - ss -40 °C 1.89 V
+     - ff 100 °C 1.71 V
+     - ss rc low
+     - ff rc high
+     - tt rc high
+     - tt rc low
+     - Limit or budget
+   * - Droop at a regeneration edge, mV (``droop``)
+     - 58.5
+     - 58.5
+     - 58.2
+     - 58.6
+     - 58.6
+     - 58.5
+     - 50 at least
+   * - Clock-to-Q change under droop, ps (``droop``)
+     - 2.57
+     - 7.82
+     - 4.29
+     - 1.95
+     - 2.37
+     - 3.59
+     - 10
+   * - Select-loop slack, ps (``loop``)
+     - not found
+     - 62.0
+     - 101.7
+     - not found
+     - not found
+     - 118.6
+     - 30 at slow corners
+   * - Gap with both halves' TGs off, ps (``clock_path``)
+     - **51.9**
+     - **2.74**
+     - 39.0
+     - 19.6
+     - 30.6
+     - 30.9
+     - 15 to about 40
+   * - Largest shift step, mV (``shift_dac``)
+     - 6.83
+     - 6.67
+     - 5.07
+     - **8.50**
+     - 7.46
+     - 5.32
+     - 8
+   * - Slicer clock-to-Q at 10 mV, ps (``latch_tcq``)
+     - 100.3
+     - 156.5
+     - **125.5**
+     - 114.2
+     - 117.7
+     - 116.5
+     - 120 at slow corners
+   * - cml2cmos delay, rise and fall, ps (``cml2cmos``)
+     - 103, 108
+     - 90, 111
+     - **128, 133**
+     - 86, 101
+     - 96, 111
+     - 96, 111
+     - about 120
+
+No row of the specification misses at a crossing, and no block stops
+working, so no crossing became a row of ``signoff/lane.toml``. The misses are
+against block budgets:
+
+- The TG gap closes to 2.74 ps at ``ff_100C_1v71``. At ``vdd``/2 the TG
+  clocks are still 36.5 ps apart, but the TG PMOS turn-off level sits only
+  0.51 V under the 1.71 V supply, so the closing edge reaches it late and
+  the opening edge early. ``tg_gap`` still shows no overlap and a held-level
+  change of 0.77%, so R6 holds with little margin. Stronger drivers alone
+  do not fix it (8.6 ps there, 63 ps at ``ss_m40C_1v71``), and the gap must
+  track the PMOS threshold instead.
+- The first shift step out of zero reaches 8.50 mV at
+  ``ff_27C_1v80_rchigh``, where res high meets fast devices. The mean step
+  there is 6.97 mV.
+- The slicer clock-to-Q (125.5 ps) and cml2cmos (128 and 133 ps) at
+  ``ss_27C_1v71_rclow`` lie inside what the locked slow corners already
+  show. Clock-to-Q follows temperature more than process, and the select
+  loop keeps 62.0 ps at ``ff_100C_1v71``, the least of the crossings.
+- The loop bench finds no retiming setup at three crossings, because its
+  replica sweep ends 10 to 15 ps before the TG close while the latch still
+  captures. The settled level reaches the TG close 108 to 133 ps early
+  there, so the slack is at least 93 ps with a 15 ps setup.
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults`` that CI applies to a copy of the
+project before rerunning the row that must catch it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Row that catches it
+     - Without the fault
+     - With the fault
+   * - CTLE degeneration capacitor left out (``ctle_cs_open``)
+     - ``ctle_cs_open.patch``: ``XCs`` tied to ``sa`` on both terminals
+     - ``eye_width`` (model bench)
+     - 0.754 UI at ``ss_100C_1v71``, 0.774 UI at ``ss_m40C_1v71``
+     - 0 UI at both slow corners, training fails with cause 3
+   * - Latch clock stage on the latch supply (``latch_droop``)
+     - ``latch_droop.patch``: each half's ``ck2cml`` supplied from ``vddl``
+     - ``droop_tcq`` (droop bench)
+     - 4.08 ps at ``ss_100C_1v71``
+     - 10.97 ps at ``ss_100C_1v71``
+   * - Calibration counting the whole word (``cal_whole_word``)
+     - ``cal_whole_word.patch``: ones counted over all 32 bits of the word
+     - ``logic_bench`` (known-offset case)
+     - 6 of 6 checks pass, 0 failures
+     - 0 of 6 checks pass, 78 failures
+   * - Missing via on the select net of ``dfe_half``
+     - comes with the drawn block
+     - LVS of ``dfe_half``
+     -
+     -
+
+The open capacitor is tied back to ``sa`` because a floating terminal makes
+the operating point singular, which would void the run rather than move a
+row. Without its zero the CTLE no longer peaks. The front end's gain at
+1.5 GHz falls from +4.1 to -5.25 dB at ``ss_m40C_1v71`` (``ctle_response``),
+the main cursor falls to about 180 mV and h1 rises to about 91 mV. Even a perfect DFE
+then leaves 0.238 UI at ``ss_100C_1v71`` and 0.276 UI at ``ss_m40C_1v71``,
+under the 0.3 UI row, so the catch does not depend on the training failing.
+
+With the latch clock stage on ``vddl`` the droop row reads 4.43 ps at tt,
+5.15 ps at ``ss_m40C_1v71`` and 4.46 ps at ``ff_m40C_1v89``, so only
+``ss_100C_1v71`` fails, by under 1 ps. Three slips inside the latch moved the
+row only to 4.9 to 6.5 ps at ``ss_100C_1v71`` and were replaced.
+
+The fault figures are from development runs of
+``signoff sim signoff/lane.toml BENCH --corner CORNER`` on a copy of the
+project with the patch applied: the eye from the model bench (model), the
+droop change from the droop bench (schematic) and the logic case from the
+logic bench (RTL on Icarus). CI reruns each row with its patch.
+
+Bench CPU time
+--------------
+
+.. list-table:: CPU time a corner, s, from the CI run
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss 100 °C
+     - ss -40 °C
+     - ff -40 °C
+     - Budget
+   * - ``model``
+     - CI
+     - CI
+     - CI
+     - CI
+     - 300
+   * - ``lane`` (model stages included)
+     - CI
+     - CI
+     - CI
+     - CI
+     - 900
+   * - ``droop``
+     - CI
+     - CI
+     - CI
+     - CI
+     - 180 with ``loop``
+   * - ``loop``
+     -
+     - CI
+     - CI
+     -
+     - 180 with ``droop``
+   * - ``offset``, 24 samples
+     - CI
+     -
+     -
+     -
+     - 600
+   * - ``logic`` (no corners)
+     - CI
+     -
+     -
+     -
+     - 120 with ``reset``
+   * - ``reset`` (no corners)
+     - CI
+     -
+     -
+     -
+     - 120 with ``logic``
+   * - fault ``ctle_cs_open`` (``model``)
+     -
+     - CI
+     - CI
+     -
+     -
+   * - fault ``latch_droop`` (``droop``)
+     - CI
+     - CI
+     - CI
+     - CI
+     -
+   * - fault ``cal_whole_word`` (``logic``)
+     - CI
+     -
+     -
+     -
+     -
+
+The whole CI run took CI minutes on 8 cores (CI CPU minutes), against a
+30-minute aim.
 
 Open items
 ----------
 
-These were seen in block runs and are not yet acted on. None moves a row of
-the specification in the runs above.
+These are known and not yet acted on. None fails a row in the runs above.
 
+- The AC front-end response misses the 30 mV jump of the slicer input at the
+  TG close (Statistical model). The margins agree within 5.3% at tt, but the
+  model's main cursor reads about 11% low.
+- The raw slicer offset is 11.3 mV sigma against the 8 mV design figure,
+  led by the CTLE load resistors. The trim covers 4.3 sigma and the worst of
+  24 samples leaves 5.27 mV. With 2.2 mV of signal-pair residue and up to
+  one trim step, we estimate that a fresh 24-sample draw would put some
+  sample over 8 mV about one time in eleven.
+- The slicer clock-to-Q at 10 mV is 156 ps at ``ss_100C_1v71`` against its
+  120 ps budget. The select loop still has 54.6 ps there after the mux
+  change.
+- The ``sel_mux`` tail at ``ss_m40C_1v71`` has about 0.09 V across it.
+- The logic bench's front-end records in ``tests/cases`` are hand-made from
+  the first lane's figures until ``make frontends`` writes them from the
+  model at each corner.
 - The DACs' constant balancing current (about 208 µA a node at tt) lowers
   the slicer output common mode by an estimated 80 mV, which the latch loads
   do not yet re-centre.
@@ -413,12 +1495,25 @@ the specification in the runs above.
   takes about 10 ns to settle after power-up.
 - While a slicer regenerates, its floating held gates are kicked by up to
   0.3 V (once above ``vddl``), and that charge returns to the CTLE output
-  when the TG reopens (the notch in the eye just after each TG opens).
+  when the TG reopens.
+- Decks that hold the front end need ``.options rshunt=1e12`` to find an
+  operating point at ``ff_m40C_1v89``.
+- The TG non-overlap gap closes to 2.74 ps at the ``ff_100C_1v71``
+  crossing, against 15 ps. The fix is to make the gap track the TG PMOS
+  threshold, then re-trim the pair skew at the cold slow end.
+- The first shift step out of zero is 8.50 mV at the ``ff_27C_1v80_rchigh``
+  crossing, against 8 mV.
+- The loop bench's setup sweep must reach past the TG close, so that it
+  finds a fast retiming latch's setup at every crossing.
+- The droop clock-to-Q change reaches 7.82 ps at the ``ff_100C_1v71``
+  crossing, under the 10 ps row but over the 6 ps designed.
 - The cml2cmos bench ran only with ``vddl`` 50 mV below ``vdd``.
 - The loads on ``dck`` and ``dckb`` (about 5 and 25 fF) are estimates from
   gate area, not measured.
 - The bench channel's fit carries transmission only (S11 = S22 = 0). The
   line's own reflection is under -23.7 dB above 100 MHz.
+- The select-loop slack and the droop change are schematic figures until
+  the drawn ``dfe_half`` returns extracted.
 
 Design notes
 ------------
@@ -439,14 +1534,15 @@ are described in ``doc/latch_changes.md``.
 - **Clock path.** Two CML buffers (2 mA each) and clk2cmos, which converts
   to CMOS through a self-biased inverter and builds the non-overlapping TG
   clock pairs from cross-coupled NAND and NOR latches. The input inverter's
-  bias takes about 10 ns to settle after power-up, so every lane run idles
-  that long before its data.
+  bias takes about 10 ns to settle after power-up.
 - **DACs.** The unit sinks of the trim and h1 DACs do not carry the lane's
   50 µA unit current. They run behind lvt cascodes at about 60 mV of drain
   voltage, where their current falls with temperature as the latch gain
   does, and the trim DAC dumps part of its current to ``vdd``. Plain unit
   sinks spread the threshold step by 1.7 to 1.8 times over the corners,
   which no step inside both the step and range budgets survives.
+- **Select mux.** 18 tail units (0.9 mA) with loads of about 2/3 of the first
+  design's resistance, sized for the select-loop slack at ``ss_100C_1v71``.
 - **Deserialiser.** A 1.5 GHz shift register for each half with a parallel
   load at 187.5 MHz, timed from the falling edge of ``dck``, so that the load
   edge lies half a period from every shift. It draws 1.7 mW at tt against a

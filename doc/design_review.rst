@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by readers who had only the
-specification and the plan. Each finding below gives the failing case, how bad
-it is, the fix that the plan now carries, and the test or run that covers it.
-"Pending" means the part that carries the fix, or its test, is not built yet,
-and the item also stands in ``signoff/pending``.
+The plan was reviewed three times before design work, by readers who had
+only the specification and the plan. Each finding below gives the failing
+case, how bad it is, the fix that the plan now carries, and the test or run
+that covers it. Figures are from the schematic unless they say otherwise,
+and the datasheet gives each one with its run. "Pending" marks what waits
+for the drawn ``dfe_half``, and it also stands in ``signoff/pending``.
 
 First review
 ------------
@@ -26,11 +27,13 @@ First review
        signal reaches the slicers.
      - blocks the lane
      - The CTLE has a calibration pair with both gates at the input common
-       mode, which takes the tails while ``cal`` is high.
+       mode, which takes the tails while ``cal`` is high. The h1 search waits
+       for the PRBS7 checker to lock, under a time-out.
      - ``bench/cal_residue.sp`` with 800 mVppd PRBS7 on the pads and ``cal``
        high: 0.04 to 0.26 mV at the slicer input over the four corners,
-       against 1 mV (datasheet). The logic bench cases with the far end
-       sending through calibration are pending with the logic.
+       against 1 mV. Logic bench cases with the far end sending through
+       calibration (6 checks) and starting late (locks only after it
+       starts).
    * - R2
      - Calibration counted ones over the whole word, half of which comes from
        the pinned half, so every slicer ends at a rail code.
@@ -38,26 +41,31 @@ First review
      - Only the bit positions of the half under test are counted. The
        deserialiser order is fixed: ``din[2i]`` even, ``din[2i+1]`` odd,
        ``din[0]`` oldest.
-     - The deserialiser order is checked by ``bench/deser.sp`` (0 word
-       errors at every corner) and by the lane bench's bit comparison, whose
-       tests reject reversed bit order. The logic bench case with known
-       offsets is pending with the logic.
+     - Logic bench known-offset case (+20 mV even A, -20 mV odd B, every
+       trim the code nearest its ideal): 6 of 6 checks. With the planted
+       fault ``cal_whole_word`` the case passes 0 of 6 and the bench reports
+       78 failures. ``bench/deser.sp`` (0 word errors at every corner) and
+       the lane bench's bit comparison, whose tests reject a reversed bit
+       order, fix the order.
    * - R3
      - One force enable pinned both retiming latches, so the observed half's
        bits were constant and every slicer was flagged.
      - blocks the lane
      - ``force_en`` and ``force_val`` for each half (``cal_force`` in each
        ``dfe_half``).
-     - Pending: the logic bench check and a committed two-half transistor
-       bench with one half pinned (only development runs at tt so far).
+     - Logic bench case with one half pinned while a slicer is calibrated
+       (12 checks: only the other half is pinned, it delivers
+       ``force_val``, the tested half toggles). ``bench/pinned.sp``, two
+       halves on transistors with one pinned: 10 toggles of the free half,
+       none of the pinned half and no pinned bit wrong, at all four corners.
    * - R4
      - The 100 nF coupling capacitors charged to the first bit at the
        operating point, so about half the ones decided wrong.
      - blocks the lane
      - The transmitter holds zero differential through the operating point and
-       a 2 ns idle before the pattern.
+       3 ns of idle before the pattern.
      - The lane bench fails when the mean pad differential over the compared
-       bits exceeds 5 mV (0.01 to 0.31 mV in the four corner runs).
+       bits exceeds 5 mV (``pad_mean_mv`` in the datasheet's lane table).
        ``tests/test_measure.py`` and ``tests/test_lane_standin.py`` start a
        case on a charged coupling, which must fail.
    * - R5
@@ -65,25 +73,30 @@ First review
        170 ps over corners against a 30 ps window.
      - misses PRBS and agreement rows
      - A half's TG and latch clocks come from one CMOS node, the latch clocks
-       through one ``ck2cml`` whose delay is the lead.
+       through one ``ck2cml`` whose delay is the lead. The model samples at
+       the later of TG close and CML edge.
      - ``bench/tg_lead.sp``: 28.4 to 34.2 ps over the corners. The lane
-       bench's probe: 15.9 to 32.3 ps. The lane carries PRBS7 with no error at
-       all four corners.
+       bench at all four corners with the model's clock phase
+       (``prbs_errors``, ``model_agreement``), 0 errors and 5.3% agreement
+       at tt in development.
    * - R6
      - One TG clock pair shared by both halves leaves no state with both
        halves off, so the odd hold node loads the even sample.
      - misses the agreement row
      - ``clk2cmos`` drives a complementary pair for each half with a gap.
      - ``bench/tg_gap.sp``: no overlap and a hold-node change of 0.22 to
-       0.44% at every corner.
+       0.44% at every corner, and of 0.77% at the ``ff_100C_1v71`` crossing,
+       where the gap has closed to 2.74 ps (an open item).
    * - R7
      - The h1 search took the centre of an error-free range clipped by the
        code range, so an open eye set mid-scale.
      - degrades margin
-     - A second sweep with both thresholds moved finds the clipped edge. The
-       second review (S1) shows that the trim range cannot move them far
-       enough, so a training-only threshold shift is added.
-     - Pending with the logic.
+     - The second review (S1) showed that the trim cannot move the thresholds
+       far enough for a second sweep, so the search bisects on a
+       training-only common shift instead.
+     - Logic bench open-eye cases with h1 = 30 mV and h1 = 0.5 mV: h1
+       within one step of the centre of the model's window at the final
+       shift.
    * - R8
      - A discharge pair from each output to ground conducts on both sides at
        CML levels and costs up to a tail current.
@@ -91,24 +104,32 @@ First review
      - The pair's sources return to a bias about one threshold below the CML
        low level, so only the device under the high output conducts.
      - ``bench/discharge.sp``: the device on the wrong side carries under
-       0.04% of the other's current at every corner. The droop bench with and
-       without the pair is pending.
+       0.04% of the other's current at every corner. ``bench/droop.sp`` with
+       and without the pair: clock-to-Q change 2.46 to 4.08 ps with it and
+       2.70 to 5.89 ps without. The planted latch fault was tried on the
+       droop bench, and three slips inside the latch that moved the row too
+       little were replaced.
    * - R9
      - DAC currents keep flowing through regeneration, so the threshold step
        is about twice current over gm and moves with corner.
      - degrades offset and eye
-     - Both DACs are sized from the simulated step.
-     - ``bench/slicer_threshold.sp``: trim step 2.40 to 2.56 mV and range at
-       least ±36 mV, h1 step 3.69 to 4.56 mV and range at least 110 mV, at
-       every corner (datasheet). The 24-sample offset run is pending.
+     - Both DACs are sized from the simulated step. After the mismatch run
+       the trim budget became a step of at most 4 mV and a range of at least
+       4 sigma of the raw offset (45 mV).
+     - ``bench/slicer_threshold.sp``: trim step 3.31 to 3.56 mV and range at
+       least -51.5 and +49.1 mV, h1 step 3.69 to 4.63 mV and range at least
+       110.9 mV, at every corner, and over 6 mismatch samples at tt.
+       ``bench/dac_steps.sp`` gives the model its steps at each corner. The
+       24-sample offset run leaves at most 5.27 mV.
    * - R10
      - A 200-bit lane leaves too few compared bits, and CI's CPU time needs
        counting.
      - degrades margin
-     - The lane simulates 250 bits.
-     - The lane bench prints ``bits_compared`` (192 to 208) and ``cpu_s``
-       (1481 to 1595 s a corner, over the plan's 250 s). The datasheet
-       records each bench's CPU time.
+     - The lane simulates 250 bits. The datasheet records each bench's CPU
+       time from one CI run.
+     - The lane bench prints ``bits_compared`` (208 at tt in development,
+       row ``prbs_bits`` at every corner). The datasheet's CPU table is taken
+       from the CI run.
 
 Second review
 -------------
@@ -129,10 +150,12 @@ Second review
        most about 46 mV, so no edge is found and the search falls back to
        mid-range, 20 mV off.
      - degrades margin
-     - Each slicer gets a training-only threshold shift with known steps and
-       enough range to reach both edges at every corner. Training fails when
-       an edge is not found.
-     - Pending with the logic (``logic_h1_search``).
+     - A training-only shift DAC on the CTLE outputs moves all four
+       thresholds together, and the h1 search bisects on it. Training fails
+       when the eye is taller than the shift range.
+     - Logic bench open-eye cases (h1 = 30 mV and 0.5 mV, h1 within one step
+       of the model's window centre) and the tall-eye case (cause 7).
+       ``bench/shift_dac.sp`` range at every corner (T1).
    * - S2
      - The select-loop slack taken from a zero crossing at the retiming latch
        can read about 216 ps while a slicer that needs 170 ps to regenerate
@@ -141,7 +164,10 @@ Second review
      - The loop bench gives the selected slicer 10 mV overdrive after an
        opposite sample, toggles the other half, and times the capture from a
        stated settled level, with setup measured from the same level.
-     - Pending (``bench_loop``).
+     - ``bench/loop.sp`` (row ``select_slack``): 54.6 ps at ``ss_100C_1v71``
+       and 90.7 ps at ``ss_m40C_1v71``, after the ``sel_mux`` change
+       (29.3 ps before). Pending: the extracted figure with the drawn
+       ``dfe_half``.
    * - S3
      - Calibration trims out the calibration pair's offset times the CTLE
        gain, not the signal pair's, so a calibrated slicer can sit 10 mV off
@@ -150,7 +176,8 @@ Second review
      - Both pairs' mismatch is budgeted at the slicer input, and a mismatch
        run calibrates through the calibration pair and then measures through
        the signal pair against 8 mV.
-     - Pending (``bench_offset``).
+     - ``bench/offset.sp`` (row ``offset_residual``), 24 samples at tt:
+       residue 0.13 to 5.27 mV, raw offset 11.3 mV sigma.
    * - S4
      - A current step not tied to the latch clock can put the 50 mV trough
        between edges, so the depth row and the clock-to-Q row come from
@@ -159,13 +186,96 @@ Second review
      - The droop bench sweeps the step time over one clock period, reports the
        largest clock-to-Q change, and requires the supply 50 mV low at a
        measured regeneration edge with 10 mV at the slicer input.
-     - Pending (``bench_droop``).
+     - ``bench/droop.sp`` (rows ``droop_depth`` and ``droop_tcq``): at least
+       58.2 mV at a regeneration edge and a change of at most 4.08 ps at
+       every corner. With the planted ``latch_droop`` the change reaches
+       10.97 ps at ``ss_100C_1v71``.
    * - S5
      - All zeros satisfy the PRBS7 recurrence, so a checker seeded from a
        silent link locks, the h1 search settles near code 0 and training
        reports success.
      - lane runs without DFE
-     - The checker refuses to lock while its seed or recent history is all
-       zeros or all ones. A logic bench case with a silent far end must end in
-       ``train_fail``.
-     - Pending with the logic (``logic_prbs_checker``).
+     - The checker counts a bit after seven zeros as an error and locks only
+       after 256 bits predicted without one (T3). A silent far end must end
+       in ``train_fail``.
+     - Logic bench cases with a silent far end and residual offsets of both
+       signs, all positive (the line decides all zeros) and all negative
+       (all ones): never locks, ``train_fail`` with cause 3.
+
+Third review
+------------
+
+The third review covers the common threshold shift added for the h1
+search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - A 63-step shift held to the h1 step reached 287 mV against the 347 mV
+       (half-height 317 mV plus 30 mV) needed at ``ss_m40C_1v71``, so the
+       search there ends with an eye taller than the shift range.
+     - blocks the lane
+     - The step rule is dropped, because the centre of the codes inside a
+       range centred on h1 lies within half a code of h1 whatever its width.
+       The shift reaches the half-height plus 30 mV at every corner in steps
+       of at most 8 mV.
+     - ``bench/shift_dac.sp`` at every corner: range 372.5, 423.9, 378.5 and
+       329.0 mV against 279, 308, 347 and 214 mV needed (tt, ss 100 °C,
+       ss -40 °C, ff -40 °C), largest step 7.57 mV. The first step reaches
+       8.50 mV at the ``ff_27C_1v80_rchigh`` crossing (an open item).
+   * - T2
+     - At the largest error-free shift the final range is narrower than two
+       h1 steps, so a slip that sets the edge in place of the centre passes a
+       "within one step" check and can never be caught.
+     - misses a required part
+     - The planted logic fault is the R2 slip (calibration counting the ones
+       of the whole word). The final shift and range are readable in
+       registers, and the bench checks the code against the model's own
+       window.
+     - Logic bench known-offset case: 6 of 6 checks, and 0 of 6 with
+       ``cal_whole_word`` (78 failures). Every h1 is checked against the
+       model's window at the logic's final shift, and the register case
+       reads RESULT_E and RESULT_O.
+   * - T3
+     - A checker that locks on its seed locks on a silent far end (1010... is
+       a PRBS7 state), then counts half the bits wrong, and it can seed on
+       stale words when cal and the force are released.
+     - misses the logic bench row
+     - Lock only after 8 words (256 bits) are predicted without an error,
+       reseeding otherwise, and discard the words in flight after the
+       release (CONFIG.SETTLE, six words, because the deserialiser latency
+       needs at least four).
+     - Logic bench cases: silent far end with residual offsets of both
+       signs, all positive and all negative (never locks, cause 3), a far end
+       that never starts (cause 3) and one that starts late (locks only
+       after it starts).
+   * - T4
+     - A constant-current steering DAC holds the common mode only by keeping
+       its whole current on, which lowers the in-service CTLE output common
+       mode by 0.17 to 0.22 V.
+     - degrades margin at slow corners
+     - A push-pull DAC with no current at zero shift, off in service.
+     - ``bench/shift_dac.sp`` at every corner: common mode change against
+       code 64 of at most 5.90 mV (``ss_100C_1v71``) over every code, and at
+       most 0.28 µA at code 64. The lane runs at code 64.
+   * - T5
+     - Near the end of one half's search the other half errs too, its wrong
+       decisions select the wrong slicer in the searched half, and that can
+       only hide errors, so h1 is set about two codes high.
+     - degrades margin
+     - The checker counts an error of the searched half only where the
+       preceding bit, from the other half, was received correctly. That was
+       not enough, so a trial shift at which the other half errs also
+       counts as failing, and the halves are searched even, odd, then even
+       again (``doc/failures/h1-search-other-half.md``).
+     - Logic bench ordinary case at ``ff_m40C_1v89``: h1 within one step of
+       the model's window centre, with a check that the odd half errs during
+       the first even search. Ordinary cases at the other three corners
+       check the same.
