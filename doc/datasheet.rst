@@ -393,7 +393,7 @@ The bench fails when the mean pad differential over the compared bits
 exceeds 5 mV, which would mean a charged coupling capacitor. Nothing in the
 lane run comes from a whole-lane probe or from codes derived by the bench.
 
-.. list-table:: Lane figures (``signoff sim signoff/lane.toml lane --corner CORNER``, schematic)
+.. list-table:: Lane figures (CI run, ``signoff run signoff/lane.toml``, bench ``lane``, schematic)
    :header-rows: 1
 
    * - Figure
@@ -404,70 +404,82 @@ lane run comes from a whole-lane probe or from codes derived by the bench.
      - Limit
    * - PRBS7 bit errors (``errors``)
      - 0
-     - CI
-     - CI
-     - CI
+     - 0
+     - 0
+     - 0
      - 0
    * - Bits compared (``bits_compared``)
      - 208
-     - CI
-     - CI
-     - CI
+     - 208
+     - 192
+     - 192
      - 127
    * - Energy per bit, pJ, ``vdd`` and ``vddl``, clock path and
        deserialiser included (``energy_pj_per_bit``)
-     - CI
-     - CI
-     - CI
-     - CI
+     - 15.62
+     - 13.73
+     - 13.85
+     - 17.30
      - 25 at tt
    * - Sampling margin, model, mV (``model_margin_mv``)
-     - 212.5
-     - CI
-     - CI
-     - CI
+     - 218.5
+     - 271.9
+     - 290.4
+     - 156.6
      -
    * - Sampling margin, transistors, mV (``margin_mv``)
-     - 224.4
-     - CI
-     - CI
-     - CI
+     - 231.7
+     - 288.3
+     - 302.6
+     - 168.6
      -
    * - Margin agreement, % (``margin_error_pct``)
-     - 5.3
-     - CI
-     - CI
-     - CI
+     - 5.70
+     - 5.69
+     - 4.02
+     - 7.09
      - 20
    * - Trained trims ea, eb, oa, ob
-     - CI
-     - CI
-     - CI
-     - CI
+     - 16, 16, 16, 16
+     - 16, 16, 17, 16
+     - 16, 16, 16, 16
+     - 16, 16, 16, 16
      -
    * - Trained h1 even, odd
-     - CI
-     - CI
-     - CI
-     - CI
+     - 8, 8
+     - 11, 11
+     - 7, 7
+     - 8, 8
+     -
+   * - Final shift code of each half (64 is zero)
+     - 101
+     - 104
+     - 112
+     - 94
      -
    * - Bench clock phase, ps (``phase_ps``)
-     - CI
-     - CI
-     - CI
-     - CI
+     - 227.3
+     - 157.5
+     - 68.2
+     - 289.2
+     -
+   * - Measured TG close against the model's sampling instant, ps (``sampling_error_ps``)
+     - -13.2
+     - -14.9
+     - -13.1
+     - -13.0
      -
    * - Mean pad differential over the compared bits, mV (``pad_mean_mv``)
-     - CI
-     - CI
-     - CI
-     - CI
+     - 0.28
+     - 0.31
+     - 0.01
+     - 0.01
      - 5
 
-The tt figures are from a development run of the lane bench at
-``tt_27C_1v80`` made with a stand-in for the ``dac_steps`` deck, so its
-codes, phase and energy are not given. The CI run replaces every figure in
-this table.
+Every figure in this table is from the clean CI run named under the README's
+results table. The transistors read the margin at the lane's own TG closes,
+which fall about 13 ps before the model's sampling instant (the later of TG
+close and latch clock edge). The margins still agree within 7.1%.
 
 .. image:: eye_tt_27C_1v80.png
    :alt: slicer input folded on two UI, lane bench at tt_27C_1v80
@@ -533,7 +545,7 @@ We note these limits of the model:
 - The model samples about 25 ps before the pulse peak, so h1 at the sample
   is 25 to 40 mV.
 
-.. list-table:: Model figures (``signoff sim signoff/lane.toml model --corner CORNER``, model from schematic block decks)
+.. list-table:: Model figures (CI run, bench ``lane`` at each corner, model from schematic block decks)
    :header-rows: 1
 
    * - Figure
@@ -543,69 +555,40 @@ We note these limits of the model:
      - ff -40 °C
      - Limit
    * - Eye width at 1e-12, UI (``eye_width_ui``)
-     - 0.725
-     - 0.754
-     - 0.774
-     - 0.689
+     - 0.737
+     - 0.753
+     - 0.778
+     - 0.688
      - 0.3 at slow corners (stretch 0.4)
-   * - Main cursor at the slicer input, mV
-     - 263.8
-     - 310.6
-     - 329.5
-     - 215.0
+   * - Main cursor at the slicer input, mV (``main_cursor_mv``)
+     - 266.0
+     - 314.6
+     - 332.3
+     - 214.9
      - budget 150 at slow corners
-   * - First post-cursor at the sampling phase, mV
-     - 32.1
-     - 40.4
-     - 25.0
-     - 33.2
+   * - First post-cursor at the sampling phase, mV (``h1_mv``)
+     - 30.3
+     - 37.2
+     - 22.5
+     - 33.3
      -
-   * - Noise at the slicer input, mV rms
-     - 0.77
-     - 0.87
-     - 0.63
-     - 0.70
-     -
-   * - Dual-Dirac jitter from droop, ps
-     - 3.06
-     - 3.99
-     - 2.63
-     - 2.44
+   * - Eye centre after the transmitter's symbol start, ps
+     - 4290.8
+     - 4302.0
+     - 4287.1
+     - 4280.9
      -
    * - Training time, µs (``training_us``)
-     - 33.8
-     - 29.3
-     - 22.5
-     - 24.6
+     - 28.4
+     - 29.6
+     - 24.8
+     - 26.0
      - 50
-   * - Trims ea, eb, oa, ob
-     - 17, 15, 17, 15
-     - 17, 15, 17, 15
-     - 15, 15, 15, 15
-     - 17, 15, 17, 15
-     -
-   * - h1 even, odd
-     - 7, 5
-     - 11, 11
-     - 8, 8
-     - 8, 8
-     -
-   * - Bench clock phase, ps
-     - 230.2
-     - 160.4
-     - 70.5
-     - 289.1
-     -
-   * - Sampling margin, model, mV
-     - 206.7
-     - 270.7
-     - 285.0
-     - 158.4
-     -
 
-These are development runs made before the trim DAC was widened and the mux
-tail grown (both below), and CI replaces them. At ``ss_m40C_1v71`` the BER
-stays below 1e-30 over ±0.36 UI of the centre.
+The ``model`` bench of the same CI run printed the same eye widths and
+training times, because it runs the same decks, model and training. At
+``ss_m40C_1v71`` the BER stays below 1e-30 over ±0.36 UI of the centre
+(development run of ``make model``).
 
 .. image:: bathtub_ss_m40C_1v71.png
    :alt: BER against phase, model at ss_m40C_1v71
@@ -853,23 +836,23 @@ releases ``cal`` and bisects the pad differential for the threshold through
 the signal pair, at the calibrated code and at code 16, referred to the
 slicer input through that sample's CTLE gain.
 
-.. list-table:: Offset over mismatch (``signoff sim signoff/lane.toml offset --corner tt_27C_1v80``, 24 samples, seeds 1 to 24, schematic)
+.. list-table:: Offset over mismatch (CI run, bench ``offset`` at ``tt_27C_1v80``, 24 samples, seeds 1 to 24, schematic)
    :header-rows: 1
 
    * - Figure
      - Value
      - Limit
    * - Residue after calibration, worst sample, mV (``residual_mv``)
-     - 5.27 (sample 16)
+     - 5.40 (sample 16)
      - 8
    * - Residue, range over the samples, mV
-     - 0.13 to 5.27
+     - 0.13 to 5.40
      -
    * - Raw offset, range, mV (``raw_mv``)
-     - -33.27 to +28.35
+     - -33.2 to +28.5
      -
    * - Raw offset, sigma, mV
-     - 11.3
+     - 11.34
      - reported
 
 The bench mirrors only the plain binary search, not the logic's final trial
@@ -950,7 +933,8 @@ capturing slicer's TG close.
      - 87.2, 89.6
      -
 
-The discharge pair takes 0.2 to 1.8 ps off the droop change and 1.8 to
+The CI run gave the same droop figures with the pair, and the same slack
+figures below, to the digits shown. The discharge pair takes 0.2 to 1.8 ps off the droop change and 1.8 to
 10 ps off the quiet clock-to-Q, most at ``ss_100C_1v71``. At that corner the
 largest change comes while ``vddl`` falls fast, at an edge only 30.7 mV low,
 so the largest change and the deepest edge are different instants.
@@ -1190,7 +1174,8 @@ under Shift DAC.
 
 The mux rows are from runs after the ``sel_mux`` change. The ``latch_tcq``
 figures at tt and ``ss_100C_1v71`` were rerun after the trim DAC was widened
-and did not move. ``dfe_pair`` ran before both changes.
+and did not move. ``dfe_pair`` was rerun after both changes at every corner
+(``signoff sim signoff/lane.toml dfe_pair --corner CORNER``), again with no error.
 
 .. list-table:: CML to CMOS and deserialiser
    :header-rows: 1
@@ -1355,18 +1340,18 @@ project before rerunning the row that must catch it.
    * - CTLE degeneration capacitor left out (``ctle_cs_open``)
      - ``ctle_cs_open.patch``: ``XCs`` tied to ``sa`` on both terminals
      - ``eye_width`` (model bench)
-     - 0.754 UI at ``ss_100C_1v71``, 0.774 UI at ``ss_m40C_1v71``
+     - 0.753 UI at ``ss_100C_1v71``, 0.778 UI at ``ss_m40C_1v71``
      - 0 UI at both slow corners, training fails with cause 3
    * - Latch clock stage on the latch supply (``latch_droop``)
      - ``latch_droop.patch``: each half's ``ck2cml`` supplied from ``vddl``
      - ``droop_tcq`` (droop bench)
      - 4.08 ps at ``ss_100C_1v71``
-     - 10.97 ps at ``ss_100C_1v71``
+     - 10.968 ps at ``ss_100C_1v71``
    * - Calibration counting the whole word (``cal_whole_word``)
      - ``cal_whole_word.patch``: ones counted over all 32 bits of the word
      - ``logic_bench`` (known-offset case)
      - 6 of 6 checks pass, 0 failures
-     - 0 of 6 checks pass, 78 failures
+     - known-offset case fails, 69 failed checks in all
    * - Missing via on the select net of ``dfe_half``
      - comes with the drawn block
      - LVS of ``dfe_half``
@@ -1386,16 +1371,17 @@ With the latch clock stage on ``vddl`` the droop row reads 4.43 ps at tt,
 ``ss_100C_1v71`` fails, by under 1 ps. Three slips inside the latch moved the
 row only to 4.9 to 6.5 ps at ``ss_100C_1v71`` and were replaced.
 
-The fault figures are from development runs of
-``signoff sim signoff/lane.toml BENCH --corner CORNER`` on a copy of the
-project with the patch applied: the eye from the model bench (model), the
-droop change from the droop bench (schematic) and the logic case from the
-logic bench (RTL on Icarus). CI reruns each row with its patch.
+The figures in the table are from the CI run's fault checks, which patch a
+copy of the project and rerun the row: the eye from the model bench (model),
+the droop change from the droop bench (schematic) and the failed checks from
+the logic bench (RTL on Icarus). The figures at the other corners and the
+ideal-DFE eyes are from development runs of
+``signoff sim signoff/lane.toml BENCH --corner CORNER`` on a patched copy.
 
 Bench CPU time
 --------------
 
-.. list-table:: CPU time a corner, s, from the CI run
+.. list-table:: Time a corner, s, from the CI run
    :header-rows: 1
 
    * - Bench
@@ -1404,69 +1390,80 @@ Bench CPU time
      - ss -40 °C
      - ff -40 °C
      - Budget
-   * - ``model``
-     - CI
-     - CI
-     - CI
-     - CI
+   * - ``model``, CPU (``cpu_s``)
+     - 166
+     - 175
+     - 171
+     - 177
      - 300
-   * - ``lane`` (model stages included)
-     - CI
-     - CI
-     - CI
-     - CI
+   * - ``lane``, CPU (``cpu_s``), model stages included
+     - 640
+     - 635
+     - 654
+     - 705
      - 900
-   * - ``droop``
-     - CI
-     - CI
-     - CI
-     - CI
-     - 180 with ``loop``
-   * - ``loop``
+   * - ``lane``, of which the 250-bit transient (``cpu_lane_s``)
+     - 450
+     - 441
+     - 466
+     - 500
      -
-     - CI
-     - CI
+   * - ``droop``, wall
+     - 63
+     - 61
+     - 60
+     - 63
+     - 180
+   * - ``loop``, wall
      -
-     - 180 with ``droop``
-   * - ``offset``, 24 samples
-     - CI
+     - 164
+     - 175
+     -
+     - 180
+   * - ``offset``, 24 samples, wall
+     - 477
      -
      -
      -
      - 600
-   * - ``logic`` (no corners)
-     - CI
+   * - ``logic`` (no corners), wall
+     - 31
      -
      -
      -
      - 120 with ``reset``
-   * - ``reset`` (no corners)
-     - CI
+   * - ``reset`` (no corners), wall
+     - under 2
      -
      -
      -
      - 120 with ``logic``
-   * - fault ``ctle_cs_open`` (``model``)
+   * - fault ``ctle_cs_open`` (``model``), CPU
      -
-     - CI
-     - CI
+     - 155
+     - 159
      -
      -
-   * - fault ``latch_droop`` (``droop``)
-     - CI
-     - CI
-     - CI
-     - CI
+   * - fault ``latch_droop`` (``droop``), wall
+     - 39
+     - 37
+     - 40
+     - 38
      -
-   * - fault ``cal_whole_word`` (``logic``)
-     - CI
+   * - fault ``cal_whole_word`` (``logic``), wall
+     - 15
      -
      -
      -
      -
 
-The whole CI run took CI minutes on 8 cores (CI CPU minutes), against a
-30-minute aim.
+The script benches print their own CPU time. signoff records none for a
+deck, so the deck benches show the wall time of each run from its files'
+times. Each is one ngspice thread, and the run had about eight busy threads
+on 8 cores, so a wall time is an upper bound on that run's CPU time. The
+whole CI run (`.ci/run` on a clean clone with an empty ``HOME``) took 13.8
+minutes on 8 cores and 80 CPU minutes, against a 30-minute aim. Tests and
+sign-off took 13 minutes of that.
 
 Open items
 ----------
@@ -1478,7 +1475,7 @@ These are known and not yet acted on. None fails a row in the runs above.
   model's main cursor reads about 11% low.
 - The raw slicer offset is 11.3 mV sigma against the 8 mV design figure,
   led by the CTLE load resistors. The trim covers 4.3 sigma and the worst of
-  24 samples leaves 5.27 mV. With 2.2 mV of signal-pair residue and up to
+  24 samples leaves 5.40 mV. With 2.2 mV of signal-pair residue and up to
   one trim step, we estimate that a fresh 24-sample draw would put some
   sample over 8 mV about one time in eleven.
 - The slicer clock-to-Q at 10 mV is 156 ps at ``ss_100C_1v71`` against its

@@ -120,7 +120,7 @@ First review
        least -51.5 and +49.1 mV, h1 step 3.69 to 4.63 mV and range at least
        110.9 mV, at every corner, and over 6 mismatch samples at tt.
        ``bench/dac_steps.sp`` gives the model its steps at each corner. The
-       24-sample offset run leaves at most 5.27 mV.
+       24-sample offset run leaves at most 5.40 mV (CI run).
    * - R10
      - A 200-bit lane leaves too few compared bits, and CI's CPU time needs
        counting.
