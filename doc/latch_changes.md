@@ -61,3 +61,7 @@ The reference biases its NMOS from Vb at a few hundred microwatts. We size every
 ## Slicer output equalizer
 
 The reference latch needs no reset, because its outputs always swing fully. Our held decision is 0.45 V across a node of about 120 fF (75 fF of latch, the trim and h1 DACs and the mux input), and at ss_100C_1v71 the track phase does not clear it. The leftover was worth about 15 mV of input at the next edge. dfe_half therefore shorts each slicer's outputs with a PMOS on tgb while the slicer's TG passes. The retiming latch has none, since it must be transparent in that phase.
+
+## Mismatch of the multi-finger devices
+
+Every device with several fingers carries mult equal to its m. The kit divides a device's threshold mismatch by the square root of its area times mult, and the instance multiplier alone does not reach that term, so an m = 3 input device used to draw one sample with a single finger's spread. With mult the raw slicer offset over a 24-sample run is 11.3 mV sigma at the slicer input (CI run, `offset` bench at tt_27C_1v80, schematic), led by the CTLE load resistors, which calibration removes. We widened the trim DAC to cover it and kept the latch sizes, which leave clock-to-Q within 0.1 ps of the figures above.
