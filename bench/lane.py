@@ -33,7 +33,7 @@ PAD_MEMORY = 40              # bits of channel tail fitted out of the pad mean
 MAX_STEP = "10p"             # against 5 ps, moves the slicer input by 2.2 mV at most and saves a third of the CPU
 
 CONFIG = "signoff/lane.toml"
-BLOCK_DECKS = ["ctle_response", "latch_noise", "clock_path", "tg_lead", "latch_tcq", "dac_steps", "droop"]
+BLOCK_DECKS = list(build.NEEDED)  # the decks whose figures the model reads
 HIERARCHY = ["spice/dfe_half.spice", "spice/deser.spice", "spice/rx_lane.spice"]
 STAND_IN = "tests/stand_ins/rx_lane_behavioural.spice"
 PARTS = ["bench/parts/transmitter.spice", "bench/parts/rx_pad.spice", "bench/parts/package.spice",
