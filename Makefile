@@ -11,14 +11,38 @@ JOBS ?= $(shell nproc)
 BENCHES ?= $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in \
 	tomllib.load(open('signoff/lane.toml', 'rb'))['bench'] if 'deck' in b))")
 
-.PHONY: all setup build channel tables model lane benches frontends check signoff clean
+DFE_SCHEMATIC := spice/dfe_half.spice spice/latch.spice spice/ck2cml.spice spice/trim_dac.spice \
+	spice/h1_dac.spice spice/sel_mux.spice spice/cal_force.spice
+
+.PHONY: all setup build channel layout layout-plot layout-figures tables model lane benches frontends check signoff clean
 
 all: build
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 
-build: channel
+build: channel layout
+
+# DRAWN DFE HALF
+# Magic's extraction, through signoff, writes one transistor a finger; the merged netlist is the one
+# the configurations simulate (the extracted key), with the parallel fingers as m and mult.
+layout: build/extracted/dfe_half_merged.spice
+
+build/gds/dfe_half.gds: layout/dfe_half.py
+	$(PYTHON) layout/dfe_half.py --out $@
+
+build/extracted/dfe_half.spice: build/gds/dfe_half.gds $(DFE_SCHEMATIC) signoff/dfe_half.toml
+	signoff extract signoff/dfe_half.toml dfe_half -D netlist=
+
+build/extracted/dfe_half_merged.spice: build/extracted/dfe_half.spice tools/merge_fingers.py
+	$(PYTHON) tools/merge_fingers.py $< --out $@
+
+layout-plot: build/gds/dfe_half.gds
+	$(PYTHON) tools/layout_png.py $< --out doc/layout_dfe_half.png
+
+# Schematic and extracted dfe_half side by side at every corner, for the datasheet.
+layout-figures: layout
+	$(PYTHON) tools/extracted_table.py --simulate --jobs $(JOBS) --out doc/extracted_figures.rst
 
 channel: build/channel/channel.spice
 
@@ -58,12 +82,18 @@ check: build
 	if [ $$status -eq 5 ]; then echo "check: pytest collected no tests"; fi; \
 	exit $$status
 
+# The configurations run side by side, each with every core, because the drawn block's own run is
+# short and mostly waits on two loop benches; each log is printed whole when all have ended.
 signoff: build
-	status=0; \
+	mkdir -p build/signoff-logs
+	status=0; pids=""; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run -j $(JOBS) $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  signoff run -j $(JOBS) $$config > build/signoff-logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in build/signoff-logs/*.log; do cat $$log; done; \
 	exit $$status
 
 clean:

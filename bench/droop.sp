@@ -2,7 +2,7 @@ Slicer clock-to-Q under a latch-supply droop from the neighbour's current step
 .include spice/dfe_half.spice
 .include bench/parts/package.spice
 .param T=666.667p UI=333.333p t0=0.4n tedge=40p gap=25p
-.param vcm=1.45 vin=0.01
+.param vcm=1.45 vin=0.01 ecode=16 ocode=16
 .param istep=30m tstep=1n discharge=1
 .options noinit
 
@@ -40,13 +40,24 @@ Cslp slp 0 20f
 Csln sln 0 20f
 
 * CODES
+* slicer A of each half takes the trim code that its calibration finds below, slicer B stays at zero
 Vhi hi 0 {vdd}
 Vlo lo 0 0
+Vea4 ea4 0 {vdd*(floor(ecode/16)-2*floor(ecode/32))}
+Vea3 ea3 0 {vdd*(floor(ecode/8)-2*floor(ecode/16))}
+Vea2 ea2 0 {vdd*(floor(ecode/4)-2*floor(ecode/8))}
+Vea1 ea1 0 {vdd*(floor(ecode/2)-2*floor(ecode/4))}
+Vea0 ea0 0 {vdd*(ecode-2*floor(ecode/2))}
+Voa4 oa4 0 {vdd*(floor(ocode/16)-2*floor(ocode/32))}
+Voa3 oa3 0 {vdd*(floor(ocode/8)-2*floor(ocode/16))}
+Voa2 oa2 0 {vdd*(floor(ocode/4)-2*floor(ocode/8))}
+Voa1 oa1 0 {vdd*(floor(ocode/2)-2*floor(ocode/4))}
+Voa0 oa0 0 {vdd*(ocode-2*floor(ocode/2))}
 
-* HALVES AS IN THE LANE, TRIM AT ZERO, H1 OFF
-xeven slp sln tge tgeb tgo tgob qop qon qep qen hi lo lo lo lo hi lo lo lo lo
+* HALVES AS IN THE LANE, H1 OFF
+xeven slp sln tge tgeb tgo tgob qop qon qep qen ea4 ea3 ea2 ea1 ea0 hi lo lo lo lo
 + lo lo lo lo lo lo lo vdd vddl 0 vbn dfe_half
-xodd slp sln tgo tgob tge tgeb qep qen qop qon hi lo lo lo lo hi lo lo lo lo
+xodd slp sln tgo tgob tge tgeb qep qen qop qon oa4 oa3 oa2 oa1 oa0 hi lo lo lo lo
 + lo lo lo lo lo lo lo vdd vddl 0 vbn dfe_half
 xc2ce qep qen date vdd 0 vbn cml2cmos
 xc2co qop qon dato vdd 0 vbn cml2cmos
@@ -63,6 +74,58 @@ let nrow = 2*nedge
 let tq = vector(nruns*nrow)*0
 let vl = vector(nruns*nrow)*0
 let ok = vector(nruns*nrow)*0
+
+* TRIM CALIBRATION
+* Slicer A of each half is trimmed as the lane's calibration does it: a successive approximation from
+* the top bit, keeping a trial code when at least two of three decisions at zero input are ones, with a
+* quiet supply. Without it a systematic offset of the drawn block near 10 mV would leave the 10 mV
+* samples undecided.
+alterparam vin = 0
+alterparam istep = 0
+let ecal = 0
+let ocal = 0
+let bitval = 16
+let tcal = tfirst + 3*per + per/2 + 300e-12
+while bitval > 0.5
+  setplot const
+  let etrial = ecal + bitval
+  let otrial = ocal + bitval
+  alterparam ecode = $&etrial
+  alterparam ocode = $&otrial
+  reset
+  tran 10p $&tcal
+  let de = v(xeven.ap) - v(xeven.an)
+  let dodd = v(xodd.ap) - v(xodd.an)
+  let eones = 0
+  let oones = 0
+  let k = 1
+  while k < 4
+    let te_k = tfirst + k*per + 280e-12
+    let to_k = te_k + per/2
+    meas tran dek find de at=$&te_k
+    meas tran dok find dodd at=$&to_k
+    if dek > 0
+      let eones = eones + 1
+    end
+    if dok > 0
+      let oones = oones + 1
+    end
+    let k = k + 1
+  end
+  if eones > 1
+    let const.ecal = const.etrial
+  end
+  if oones > 1
+    let const.ocal = const.otrial
+  end
+  let const.bitval = const.bitval/2
+end
+setplot const
+alterparam ecode = $&ecal
+alterparam ocode = $&ocal
+alterparam vin = 0.01
+echo "trim_even_code = $&ecal"
+echo "trim_odd_code = $&ocal"
 
 * RUNS
 * run 0 has a quiet supply, run p steps the neighbour at ts0 + (p-1) T/npos

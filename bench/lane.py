@@ -75,7 +75,10 @@ def settings(args):
     else:
         if not header or not netlist:
             raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        cells = [Path(header), Path(netlist)] + [ROOT / name for name in HIERARCHY]
+        # A hierarchy file whose cells the netlist already holds (a drawn block, extracted) is left out.
+        held = subcircuits(netlist) if Path(netlist).is_file() else set()
+        cells = [Path(header), Path(netlist)] + [ROOT / name for name in HIERARCHY
+                                                 if not subcircuits(ROOT / name) <= held]
         config["netlist"] = Path(netlist)
     config["header"] = Path(header)
     config["lane_includes"] = cells + [ROOT / name for name in PARTS + [CHANNEL]]

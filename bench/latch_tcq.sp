@@ -1,7 +1,7 @@
 Latch clock-to-Q in its half, retiming D to Q and setup
 .include spice/dfe_half.spice
 .param T=666.667p UI=333.333p t0=1n tedge=40p gap=25p
-.param vcm=1.45 vsmall=0.01 vbig=0.1
+.param vcm=1.45 vsmall=0.01 vbig=0.1 tca=16
 
 * SUPPLIES AND BIAS
 Vdd vdd 0 {vdd}
@@ -43,8 +43,14 @@ Ran ans inn 200
 Cinp inp 0 20f
 Cinn inn 0 20f
 
-* SLICER IN ITS HALF, TRIM AT ZERO, H1 OFF
-xh inp inn tg tgb tgx tgxb sp sn hqp hqn hi lo lo lo lo hi lo lo lo lo
+* SLICER IN ITS HALF, H1 OFF
+* slicer A takes the trim code that its calibration finds below, slicer B stays at zero
+Vta4 ta4 0 {vdd*(floor(tca/16)-2*floor(tca/32))}
+Vta3 ta3 0 {vdd*(floor(tca/8)-2*floor(tca/16))}
+Vta2 ta2 0 {vdd*(floor(tca/4)-2*floor(tca/8))}
+Vta1 ta1 0 {vdd*(floor(tca/2)-2*floor(tca/4))}
+Vta0 ta0 0 {vdd*(tca-2*floor(tca/2))}
+xh inp inn tg tgb tgx tgxb sp sn hqp hqn ta4 ta3 ta2 ta1 ta0 hi lo lo lo lo
 + lo lo lo lo lo lo lo vdd vddl 0 vbn dfe_half
 
 * RETIMING LATCHES
@@ -151,6 +157,42 @@ Cq8p q8p 0 30f
 Cq8n q8n 0 30f
 
 .control
+* TRIM CALIBRATION
+* Slicer A is trimmed as the lane's calibration does it: zero input, a successive approximation from
+* the top bit that keeps a trial code when at least two of its first three decisions are ones.
+alterparam vbig = 0
+alterparam vsmall = 0
+let code = 0
+let bitval = 16
+let tcal = 1n + 4*333.333e-12 + 300e-12
+while bitval > 0.5
+  setplot const
+  let trial = code + bitval
+  alterparam tca = $&trial
+  reset
+  tran 10p $&tcal
+  let dcal = v(xh.ap) - v(xh.an)
+  let ones = 0
+  let k = 0
+  while k < 3
+    let tk = 1n + 2*k*333.333e-12 + 280e-12
+    meas tran dk find dcal at=$&tk
+    if dk gt 0
+      let ones = ones + 1
+    end
+    let k = k + 1
+  end
+  if ones gt 1
+    let const.code = const.trial
+  end
+  let const.bitval = const.bitval/2
+end
+setplot const
+alterparam tca = $&code
+alterparam vbig = 0.1
+alterparam vsmall = 0.01
+echo "trim_code = $&code"
+reset
 tran 1p 2.8n
 
 * slicer clock-to-Q to half the settled swing

@@ -1,7 +1,10 @@
 Select loop of two DFE halves at 3 Gb/s: capture slack from a settled level
 .include spice/dfe_half.spice
+.include spice/sel_mux.spice
+.include spice/cml2cmos.spice
 .param T=666.667p UI=333.333p t0=0.4n tedge=40p gap=25p
-.param vcm=1.45 big=0.15 vod=0.01 hcode=8 tcode=16
+.param vcm=1.45 big=0.15 vod=0.01 hcode=8 roff1=0 roff2=0
+.param cea=16 ceb=16 coa=16 cob=16 cr1=16 cr2=16
 .param lvx=0.023 lvy=-0.023 dstart=0 dstep=8p
 .options noinit
 
@@ -87,17 +90,43 @@ Vh3 hb3 0 {vdd*(floor(hcode/8)-2*floor(hcode/16))}
 Vh2 hb2 0 {vdd*(floor(hcode/4)-2*floor(hcode/8))}
 Vh1 hb1 0 {vdd*(floor(hcode/2)-2*floor(hcode/4))}
 Vh0 hb0 0 {vdd*(hcode-2*floor(hcode/2))}
-Vt4 tb4 0 {vdd*(floor(tcode/16)-2*floor(tcode/32))}
-Vt3 tb3 0 {vdd*(floor(tcode/8)-2*floor(tcode/16))}
-Vt2 tb2 0 {vdd*(floor(tcode/4)-2*floor(tcode/8))}
-Vt1 tb1 0 {vdd*(floor(tcode/2)-2*floor(tcode/4))}
-Vt0 tb0 0 {vdd*(tcode-2*floor(tcode/2))}
+* trim codes, one a slicer (cea: even A, ceb: even B, coa, cob, cr1 and cr2 for the replicas' slicers)
+Vea4 ea4 0 {vdd*(floor(cea/16)-2*floor(cea/32))}
+Vea3 ea3 0 {vdd*(floor(cea/8)-2*floor(cea/16))}
+Vea2 ea2 0 {vdd*(floor(cea/4)-2*floor(cea/8))}
+Vea1 ea1 0 {vdd*(floor(cea/2)-2*floor(cea/4))}
+Vea0 ea0 0 {vdd*(cea-2*floor(cea/2))}
+Veb4 eb4 0 {vdd*(floor(ceb/16)-2*floor(ceb/32))}
+Veb3 eb3 0 {vdd*(floor(ceb/8)-2*floor(ceb/16))}
+Veb2 eb2 0 {vdd*(floor(ceb/4)-2*floor(ceb/8))}
+Veb1 eb1 0 {vdd*(floor(ceb/2)-2*floor(ceb/4))}
+Veb0 eb0 0 {vdd*(ceb-2*floor(ceb/2))}
+Voa4 oa4 0 {vdd*(floor(coa/16)-2*floor(coa/32))}
+Voa3 oa3 0 {vdd*(floor(coa/8)-2*floor(coa/16))}
+Voa2 oa2 0 {vdd*(floor(coa/4)-2*floor(coa/8))}
+Voa1 oa1 0 {vdd*(floor(coa/2)-2*floor(coa/4))}
+Voa0 oa0 0 {vdd*(coa-2*floor(coa/2))}
+Vob4 ob4 0 {vdd*(floor(cob/16)-2*floor(cob/32))}
+Vob3 ob3 0 {vdd*(floor(cob/8)-2*floor(cob/16))}
+Vob2 ob2 0 {vdd*(floor(cob/4)-2*floor(cob/8))}
+Vob1 ob1 0 {vdd*(floor(cob/2)-2*floor(cob/4))}
+Vob0 ob0 0 {vdd*(cob-2*floor(cob/2))}
+Vr14 r14 0 {vdd*(floor(cr1/16)-2*floor(cr1/32))}
+Vr13 r13 0 {vdd*(floor(cr1/8)-2*floor(cr1/16))}
+Vr12 r12 0 {vdd*(floor(cr1/4)-2*floor(cr1/8))}
+Vr11 r11 0 {vdd*(floor(cr1/2)-2*floor(cr1/4))}
+Vr10 r10 0 {vdd*(cr1-2*floor(cr1/2))}
+Vr24 r24 0 {vdd*(floor(cr2/16)-2*floor(cr2/32))}
+Vr23 r23 0 {vdd*(floor(cr2/8)-2*floor(cr2/16))}
+Vr22 r22 0 {vdd*(floor(cr2/4)-2*floor(cr2/8))}
+Vr21 r21 0 {vdd*(floor(cr2/2)-2*floor(cr2/4))}
+Vr20 r20 0 {vdd*(cr2-2*floor(cr2/2))}
 Vlo lo 0 0
 
 * HALVES AS IN THE LANE
-xeven slp sln tge tgeb tgo tgob qop qon qep qen tb4 tb3 tb2 tb1 tb0 tb4 tb3 tb2 tb1 tb0
+xeven slp sln tge tgeb tgo tgob qop qon qep qen ea4 ea3 ea2 ea1 ea0 eb4 eb3 eb2 eb1 eb0
 + hb4 hb3 hb2 hb1 hb0 lo lo vdd vddl 0 vbn dfe_half
-xodd slp sln tgo tgob tge tgeb qep qen qop qon tb4 tb3 tb2 tb1 tb0 tb4 tb3 tb2 tb1 tb0
+xodd slp sln tgo tgob tge tgeb qep qen qop qon oa4 oa3 oa2 oa1 oa0 ob4 ob3 ob2 ob1 ob0
 + hb4 hb3 hb2 hb1 hb0 lo lo vdd vddl 0 vbn dfe_half
 xc2ce qep qen date vdd 0 vbn cml2cmos
 xc2co qop qon dato vdd 0 vbn cml2cmos
@@ -190,8 +219,12 @@ Vtgrb tgrbs 0 PWL(
 + {t0+40*UI+UI+gap+tedge+tedge/2} 0 )
 Vtgrx tgrxs 0 PULSE({vdd} 0 {t0+UI-tedge/2} {tedge} {tedge} {UI+gap} {T})
 Vtgrxb tgrxbs 0 PULSE(0 {vdd} {t0+UI-tedge/2} {tedge} {tedge} {UI+gap} {T})
-Vrp rps 0 PULSE({vcm+vod/2} {vcm-vod/2} {t0-T/4} 40p 40p {T-40p} {2*T})
-Vrn rns 0 PULSE({vcm-vod/2} {vcm+vod/2} {t0-T/4} 40p 40p {T-40p} {2*T})
+* Each replica's input alternates vod about its own slicer's threshold (roff1, roff2, found below), as
+* calibration centres a slicer in the lane; replica 2 takes the complement.
+Vrp1 rp1 0 PULSE({vcm+roff1/2+vod/2} {vcm+roff1/2-vod/2} {t0-T/4} 40p 40p {T-40p} {2*T})
+Vrn1 rn1 0 PULSE({vcm-roff1/2-vod/2} {vcm-roff1/2+vod/2} {t0-T/4} 40p 40p {T-40p} {2*T})
+Vrp2 rp2 0 PULSE({vcm+roff2/2-vod/2} {vcm+roff2/2+vod/2} {t0-T/4} 40p 40p {T-40p} {2*T})
+Vrn2 rn2 0 PULSE({vcm-roff2/2+vod/2} {vcm-roff2/2-vod/2} {t0-T/4} 40p 40p {T-40p} {2*T})
 Vrsp rsps 0 {vdd}
 Vrsn rsns 0 {vdd-0.4}
 Vrd rd 0 {vdd-0.2}
@@ -215,8 +248,8 @@ xhalf inp inn tgr tgrb tgrx tgrxb sp sn qp qn tb4 tb3 tb2 tb1 tb0 tb4 tb3 tb2 tb
 xsel rd rd rd rd qp qn ly lyb vddl vss vbn sel_mux
 xc2c qp qn dat vdd vss vbn cml2cmos
 .ends replica
-xrep1 rps rns tgrs tgrbs tgrxs tgrxbs rsps rsns rd r1qp r1qn tb4 tb3 tb2 tb1 tb0 lo vdd vddl 0 vbn replica
-xrep2 rns rps tgrs tgrbs tgrxs tgrxbs rsps rsns rd r2qp r2qn tb4 tb3 tb2 tb1 tb0 lo vdd vddl 0 vbn replica
+xrep1 rp1 rn1 tgrs tgrbs tgrxs tgrxbs rsps rsns rd r1qp r1qn r14 r13 r12 r11 r10 lo vdd vddl 0 vbn replica
+xrep2 rp2 rn2 tgrs tgrbs tgrxs tgrxbs rsps rsns rd r2qp r2qn r24 r23 r22 r21 r20 lo vdd vddl 0 vbn replica
 
 .control
 let ui = 333.333e-12
@@ -235,47 +268,179 @@ let worst = vector(5)*0
 let settle_fail = 0
 let capture_fail = 0
 
-* THRESHOLD OF SLICER A AT THE H1 CODE
-* bisection on UI 6, where slicer A follows a +big sample and is selected
+* TRIM CALIBRATION
+* Every slicer is trimmed as the lane's calibration does it, with h1 off and zero input: a successive
+* approximation from the top bit that keeps a ctrial ccode when at least two of three decisions are cones.
+op
+let const.halfvdd = v(vdd)/2
+setplot const
+alterparam big = 0
+alterparam lvx = 0
+alterparam lvy = 0
+alterparam vod = 0
+alterparam hcode = 0
+let slicers = 6
+let ccode = vector(slicers)*0
+let ctrial = vector(slicers)*0
+let bitval = 16
+let tcal = tstart + 7*ui + 300e-12
+while bitval > 0.5
+  setplot const
+  let ctrial = ccode + bitval
+  let t_ea = ctrial[0]
+  let t_eb = ctrial[1]
+  let t_oa = ctrial[2]
+  let t_ob = ctrial[3]
+  let t_r1 = ctrial[4]
+  let t_r2 = ctrial[5]
+  alterparam cea = $&t_ea
+  alterparam ceb = $&t_eb
+  alterparam coa = $&t_oa
+  alterparam cob = $&t_ob
+  alterparam cr1 = $&t_r1
+  alterparam cr2 = $&t_r2
+  reset
+  tran 10p $&tcal
+  let ec0 = v(xeven.ap) - v(xeven.an)
+  let ec1 = v(xeven.bp) - v(xeven.bn)
+  let ec2 = v(xodd.ap) - v(xodd.an)
+  let ec3 = v(xodd.bp) - v(xodd.bn)
+  let ec4 = v(xrep1.xhalf.ap) - v(xrep1.xhalf.an)
+  let ec5 = v(xrep2.xhalf.ap) - v(xrep2.xhalf.an)
+  let cones = vector(slicers)*0
+  let k = 1
+  while k < 4
+    let te_k = tstart + 2*k*ui + 280e-12
+    let to_k = te_k + ui
+    meas tran cal0 find ec0 at=$&te_k
+    meas tran cal1 find ec1 at=$&te_k
+    meas tran cal2 find ec2 at=$&to_k
+    meas tran cal3 find ec3 at=$&to_k
+    meas tran cal4 find ec4 at=$&te_k
+    meas tran cal5 find ec5 at=$&te_k
+    let dcal = vector(slicers)*0
+    let dcal[0] = cal0
+    let dcal[1] = cal1
+    let dcal[2] = cal2
+    let dcal[3] = cal3
+    let dcal[4] = cal4
+    let dcal[5] = cal5
+    let j = 0
+    while j < slicers
+      if dcal[j] gt 0
+        let cones[j] = cones[j] + 1
+      end
+      let j = j + 1
+    end
+    let k = k + 1
+  end
+  let j = 0
+  while j < slicers
+    if cones[j] > 1
+      let const.ccode[j] = const.ctrial[j]
+    end
+    let j = j + 1
+  end
+  let const.bitval = const.bitval/2
+end
+setplot const
+let c_ea = ccode[0]
+let c_eb = ccode[1]
+let c_oa = ccode[2]
+let c_ob = ccode[3]
+let c_r1 = ccode[4]
+let c_r2 = ccode[5]
+alterparam cea = $&c_ea
+alterparam ceb = $&c_eb
+alterparam coa = $&c_oa
+alterparam cob = $&c_ob
+alterparam cr1 = $&c_r1
+alterparam cr2 = $&c_r2
+alterparam big = 0.15
+alterparam hcode = 8
+alterparam vod = 0.01
+echo "trim codes (even A, even B, odd A, odd B, replicas) $&c_ea $&c_eb $&c_oa $&c_ob $&c_r1 $&c_r2"
+
+* THRESHOLD OF SLICER A AT THE H1 CODE, AND OF EACH REPLICA'S SLICER
+* bisection on UI 6, where slicer A follows a +big sample and is selected; the replicas' slicers (h1 off)
+* see a steady input in the same runs and decide after their second TG close
 let bracket_lo = 0.01
 let bracket_hi = 0.05
 let lo = bracket_lo
 let hi = bracket_hi
+let rlo1 = -0.05
+let rhi1 = 0.05
+let rlo2 = -0.05
+let rhi2 = 0.05
 let tdecide = tstart + 6*ui + 280e-12
 let tbisect = tdecide + 20e-12
 let iter = 0
 op
 let const.halfvdd = v(vdd)/2
+alterparam vod = 0
 while iter < 7
   setplot const
   let trial = (lo + hi)/2
+  let rtrial1 = (rlo1 + rhi1)/2
+  let rtrial2 = (rlo2 + rhi2)/2
   alterparam lvx = $&trial
+  alterparam roff1 = $&rtrial1
+  alterparam roff2 = $&rtrial2
   reset
   tran 10p $&tbisect
   let da = v(xeven.ap) - v(xeven.an)
+  let dr1 = v(xrep1.xhalf.ap) - v(xrep1.xhalf.an)
+  let dr2 = v(xrep2.xhalf.ap) - v(xrep2.xhalf.an)
   meas tran decided find da at=$&tdecide
-  if iter = 0
-    let ye = v(xeven.yp) - v(xeven.yn)
-    let y1 = v(xrep1.xhalf.yp) - v(xrep1.xhalf.yn)
-    let y2 = v(xrep2.xhalf.yp) - v(xrep2.xhalf.yn)
-    meas tran tce when v(tgo)=$&halfvdd fall=3
-    meas tran trs when v(xrep1.tgr)=$&halfvdd fall=3
-    meas tran trc when v(xrep1.tgrx)=$&halfvdd fall=3
-    let tye = tce - 10e-12
-    meas tran sye find ye at=$&tye
-    let lvl = settled*abs(sye)
-    let nlvl = -lvl
-    meas tran t1 when y1=$&nlvl fall=1 td=$&trs
-    meas tran t2 when y2=$&lvl rise=1 td=$&trs
-    let const.s0 = trc - max(t1, t2)
-  end
+  meas tran trd when v(xrep1.tgr)=$&halfvdd fall=2
+  let trdec = trd + 280e-12
+  meas tran rdecided1 find dr1 at=$&trdec
+  meas tran rdecided2 find dr2 at=$&trdec
   if decided > 0
     let const.hi = const.trial
   else
     let const.lo = const.trial
   end
+  if rdecided1 > 0
+    let const.rhi1 = const.rtrial1
+  else
+    let const.rlo1 = const.rtrial1
+  end
+  if rdecided2 > 0
+    let const.rhi2 = const.rtrial2
+  else
+    let const.rlo2 = const.rtrial2
+  end
   let const.iter = const.iter + 1
 end
+setplot const
+let rth1 = (rlo1 + rhi1)/2
+let rth2 = (rlo2 + rhi2)/2
+let replica1_mv = rth1*1e3
+let replica2_mv = rth2*1e3
+echo "replica1_threshold_mv = $&replica1_mv"
+echo "replica2_threshold_mv = $&replica2_mv"
+
+* REPLICA DATA TIMING
+* one short run with the replicas centred and alternating, for the first data-to-close time
+alterparam vod = 0.01
+alterparam roff1 = $&rth1
+alterparam roff2 = $&rth2
+reset
+tran 10p $&tbisect
+let ye = v(xeven.yp) - v(xeven.yn)
+let y1 = v(xrep1.xhalf.yp) - v(xrep1.xhalf.yn)
+let y2 = v(xrep2.xhalf.yp) - v(xrep2.xhalf.yn)
+meas tran tce when v(tgo)=$&halfvdd fall=3
+meas tran trs when v(xrep1.tgr)=$&halfvdd fall=3
+meas tran trc when v(xrep1.tgrx)=$&halfvdd fall=3
+let tye = tce - 10e-12
+meas tran sye find ye at=$&tye
+let lvl = settled*abs(sye)
+let nlvl = -lvl
+meas tran t1 when y1=$&nlvl fall=1 td=$&trs
+meas tran t2 when y2=$&lvl rise=1 td=$&trs
+let const.s0 = trc - max(t1, t2)
 setplot const
 let vth = (lo + hi)/2
 let vth_mv = vth*1e3

@@ -16,9 +16,11 @@ The training logic (``rx_ctrl``, SystemVerilog) makes the last 16:32 step,
 calibrates the slicer offsets, searches h1 and holds the codes in an APB
 register block. The lane is hand-written SPICE on the SKY130 PDK, and a NumPy
 statistical model built from block simulations at each corner gives the eye
-and closes the training loop. Every figure on this page is from schematic
-simulation (junction areas and estimated wire loads, no layout yet) unless it
-says that it comes from the model.
+and closes the training loop. One DFE half (``dfe_half``) is drawn, and
+every bench that holds it simulates its extracted layout (Drawn dfe_half
+below). Sections written before the layout existed give schematic figures
+(junction areas and estimated wire loads) and say so in their table titles,
+and every figure says whether it comes from the model.
 
 Ports
 -----
@@ -869,7 +871,8 @@ The three benches hold two DFE halves connected as in the lane, with TG
 clocks from 40 ps sources behind 50 ohm.
 
 - **Droop** (``bench/droop.sp``). ``vddl`` comes through the bench package
-  model. h1 is off and the trims are at zero, and 10 mV alternating reaches
+  model. h1 is off, slicer A of each half is first trimmed as the lane's
+  calibration does it (slicer B stays at zero), and 10 mV alternating reaches
   the slicer input through 200 ohm. One run has a
   quiet supply and six runs put the neighbour's 30 mA step at six positions
   T/6 apart over one clock period. The clock-to-Q of slicer A of each half
@@ -881,8 +884,9 @@ clocks from 40 ps sources behind 50 ohm.
   figure is printed. ``--at discharge=0`` scales the five discharge devices
   of every latch to 1e-6 for the comparison without the pair.
 - **Select loop** (``bench/loop.sp``). The two halves are cross-coupled as
-  in ``rx_lane`` with h1 at code 8, and slicer A's threshold is found by a
-  7-step bisection. Eight measured bits, two for each half and direction,
+  in ``rx_lane``. Every slicer, the replicas' too, is first trimmed as the
+  lane's calibration does it, then h1 goes to code 8 and slicer A's
+  threshold is found by a 7-step bisection. Eight measured bits, two for each half and direction,
   put the selected slicer 10 mV past its threshold after an opposite
   sample, with the two slicers disagreeing and the select toggling.
 - **Pinned half** (``bench/pinned.sp``). The odd half is pinned to 1 by its
@@ -893,12 +897,13 @@ The slack of a bit is the retiming latch's TG close (``tgx`` falling through
 ``vdd``/2) less the time at which the mux output reaches its settled level,
 less the retiming setup. The settled level is 80% of each signal's swing,
 taken from bits at 150 mV. The setup comes from two replica halves whose TGs
-close later in each period (19 steps of 8.3 ps) at 10 mV, as the
+close later in each period (19 steps of 8.3 ps) at 10 mV about their own
+slicers' thresholds (each found by bisection in the same runs), as the
 data-to-close time at which the delay from data settled to Q grows by 10%.
 The row takes the least over the bits. All times below are from the
 capturing slicer's TG close.
 
-.. list-table:: Droop (``signoff sim signoff/lane.toml droop --corner CORNER``, schematic)
+.. list-table:: Droop (``signoff sim signoff/lane.toml droop --corner CORNER``, schematic with wire estimates and trims at zero, before the layout)
    :header-rows: 1
 
    * - Figure
@@ -939,7 +944,7 @@ figures below, to the digits shown. The discharge pair takes 0.2 to 1.8 ps off t
 largest change comes while ``vddl`` falls fast, at an edge only 30.7 mV low,
 so the largest change and the deepest edge are different instants.
 
-.. list-table:: Select loop, worst bit (``signoff sim signoff/lane.toml loop --corner CORNER``, schematic)
+.. list-table:: Select loop, worst bit (``signoff sim signoff/lane.toml loop --corner CORNER``, schematic with wire estimates, before the layout)
    :header-rows: 1
 
    * - Figure, ps
@@ -984,8 +989,8 @@ so the largest change and the deepest edge are different instants.
      - 0
 
 The select settles 93 to 131 ps before the capturing slicer's TG closes, so
-the slicer path sets the slack. The extracted slack comes with
-the drawn ``dfe_half``.
+the slicer path sets the slack. The extracted figures are under Drawn
+dfe_half.
 
 The first loop run gave 29.3 ps at ``ss_100C_1v71``, because the mux output
 settled 75 ps behind the selected slicer (``doc/failures/select-loop-slack.md``).
@@ -1004,6 +1009,117 @@ The pinned-half bench gives ``toggles_other`` = 10, ``toggles_pinned`` = 0
 and ``pinned_wrong`` = 0 at all four corners
 (``signoff sim signoff/lane.toml pinned --corner CORNER``, schematic), so
 exactly one half is pinned and the other half's bits still toggle.
+
+Drawn dfe_half
+--------------
+
+``dfe_half`` is drawn by ``layout/dfe_half.py`` (gdstk) and written to
+``build/gds/dfe_half.gds`` by ``make build``. ``signoff run
+signoff/dfe_half.toml`` holds it to zero DRC errors in the kit's KLayout
+deck and in Magic's full rules, to an LVS match in netgen, and extracts its
+capacitance with Magic. ``make build`` also writes our merged copy of that
+extraction (``tools/merge_fingers.py``): Magic writes one transistor a
+finger, and the copy joins the fingers of each schematic device back into one
+instance with ``m`` and ``mult``, with the same wiring capacitors, so that the
+lane keeps its run time and the kit's mismatch still scales with the finger
+count. Both configurations simulate that copy (the ``extracted`` key), and
+signoff checks that it matches the schematic and holds Magic's capacitance.
+Children that a bench uses alone (``bench/discharge.sp``, the retiming
+copies in ``bench/latch_tcq.sp``) stay schematics without wire estimates.
+
+.. image:: layout_dfe_half.png
+   :width: 60%
+
+The floor plan is built around the slicer outputs. The two slicer latches
+sit at the top as mirror images about the centre line, with ``ck2cml``
+between them, centred on its two outputs, so that the clock buses reach both
+slicers alike. Under each latch is a column holding its output equaliser,
+its half of the h1 DAC and its trim DAC. Every output pad in the column lies
+exactly under the latch's ``qp`` or ``qn`` pad (14.94 um apart), so each
+slicer output is one straight m4 line with a short m3 link to the select
+mux. The mux, the retiming latch and ``cal_force`` form the centre column.
+The children use li, m1, m2 and m3 pads; the top cell joins them with m3
+buses in channels between the rows, m4 jumpers from the pads, and m4 risers
+at the left edge that join each supply across the channels. Every port and
+the probed nets (``ap``, ``an``, ``bp``, ``bn``, ``yp``, ``yn``, ``ckp``,
+``ckn``) are labelled on metal in the top cell.
+
+.. list-table:: Matched groups
+   :header-rows: 1
+
+   * - Block
+     - Group
+     - Arrangement
+   * - latch
+     - input pair
+     - interdigitated ABBAAB, its own mirror image with gp and gn exchanged
+   * - latch
+     - regeneration pair
+     - interdigitated ABBAAB in two mirrored halves, discharge devices inside
+   * - latch
+     - clock pair
+     - interdigitated BBAABBAA between the tail columns
+   * - latch
+     - input TGs
+     - source and drain strapped in li, gates shielded by vddl li, gp and gn
+       leave on the far side from dp and dn
+   * - trim DAC
+     - splitter, per bit
+     - common-centroid PP NN NN PP on one column grid, b4 and b3 rows about
+       the array centre
+   * - h1 DAC half
+     - switches, per bit
+     - common-centroid for b4 to b1, interdigitated for b0; the two halves
+       are copies of one cell
+   * - sel_mux
+     - data pairs, select pair, followers
+     - mirror-symmetric about the centre line (yp with yn, ap with an, bp
+       with bn)
+   * - ck2cml
+     - switch pair
+     - common-centroid ABBA
+   * - cal_force
+     - force pair
+     - AABB, each output on one inner drain column
+
+The latch is mirror-symmetric under a reflection that exchanges its p and n
+sides: in its own extraction every coupling of ``gp`` matches the coupling
+of ``gn`` to the partner net within 0.02 fF, and ``gp`` couples 0.18 fF to
+its TG input ``dp``.
+
+Figures (``signoff run signoff/dfe_half.toml``, extracted layout):
+``dfe_half.area_um2`` = 15134 um² (98.4 x 153.8 um) and ``dfe_half.wiring_fF`` = 1567 fF.
+The wiring of the main nets, summed over the capacitors of the merged
+extraction (``python3 tools/extracted_table.py --wiring
+build/extracted/dfe_half_merged.spice``):
+
+.. include:: extracted_wiring.rst
+
+Schematic and extracted side by side, every corner (``make
+layout-figures``). Each cell is one ``signoff sim signoff/lane.toml BENCH
+--corner CORNER`` run, with ``--schematic`` for the schematic rows, whose
+``dfe_half`` and children carry no wire estimates. The retiming setup comes
+from the standalone retiming copies of ``latch_tcq``, which are schematic in
+both rows.
+
+.. include:: extracted_figures.rst
+
+The slicers of the drawn block carry a systematic offset of a few mV (the
+outputs' wiring is not perfectly balanced, ``ap`` is about 4 fF heavier than
+``an``), which calibration removes in the lane. The loop, droop and
+``latch_tcq`` benches therefore trim each slicer first, as the lane's
+calibration does: a successive approximation on the decisions at zero input
+with h1 off. The loop bench also centres each replica's 10 mV input on its
+slicer's own threshold. Without that, the droop bench at ``ss_100C_1v71``
+counted 14 wrong decisions and ``latch_tcq`` at tt read 214 ps where the
+trimmed slicer gives 148 ps.
+
+The select-loop slack on the extracted layout is short of its row at
+``ss_100C_1v71``: the slicer decides 255 ps after its TG close against
+193 ps on the schematic, because its outputs carry about 47 to 50 fF of
+wiring and its clocks 41 to 45 fF. The attempts, and the two sizing trials
+that still leave it short, are in ``doc/failures/select-slack-extracted.md``;
+the row stands in ``signoff/pending``.
 
 Block results
 -------------
@@ -1509,8 +1625,12 @@ These are known and not yet acted on. None fails a row in the runs above.
   gate area, not measured.
 - The bench channel's fit carries transmission only (S11 = S22 = 0). The
   line's own reflection is under -23.7 dB above 100 MHz.
-- The select-loop slack and the droop change are schematic figures until
-  the drawn ``dfe_half`` returns extracted.
+- On the extracted ``dfe_half`` the select-loop slack at ``ss_100C_1v71``
+  is short of its 30 ps row (Drawn dfe_half), and the row stands in
+  ``signoff/pending``.
+- The drawn slicers carry a systematic offset of a few mV from the
+  imbalance of their output wiring, which calibration removes in the lane
+  but which uses part of the trim range.
 
 Design notes
 ------------

@@ -5,8 +5,8 @@ The plan was reviewed three times before design work, by readers who had
 only the specification and the plan. Each finding below gives the failing
 case, how bad it is, the fix that the plan now carries, and the test or run
 that covers it. Figures are from the schematic unless they say otherwise,
-and the datasheet gives each one with its run. "Pending" marks what waits
-for the drawn ``dfe_half``, and it also stands in ``signoff/pending``.
+and the datasheet gives each one with its run. A figure that misses its
+row stands in ``signoff/pending`` too.
 
 First review
 ------------
@@ -165,9 +165,12 @@ Second review
        opposite sample, toggles the other half, and times the capture from a
        stated settled level, with setup measured from the same level.
      - ``bench/loop.sp`` (row ``select_slack``): 54.6 ps at ``ss_100C_1v71``
-       and 90.7 ps at ``ss_m40C_1v71``, after the ``sel_mux`` change
-       (29.3 ps before). Pending: the extracted figure with the drawn
-       ``dfe_half``.
+       and 90.7 ps at ``ss_m40C_1v71`` on the schematic with wire
+       estimates, after the ``sel_mux`` change (29.3 ps before). On the
+       extracted ``dfe_half`` (``signoff run signoff/dfe_half.toml``, with
+       every slicer trimmed first): 16.1 ps at ``ss_100C_1v71``, short of
+       the row after three recorded attempts, and 48.7 ps at
+       ``ss_m40C_1v71``.
    * - S3
      - Calibration trims out the calibration pair's offset times the CTLE
        gain, not the signal pair's, so a calibrated slicer can sit 10 mV off

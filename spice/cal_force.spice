@@ -20,7 +20,4 @@ XMlin gl lb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMfn qn gh ft vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 ; gate at vdd while forcing, off with both gates low
 XMfp qp gl ft vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 XMft ft vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=32 mult=32 ; 32 units, 1.5 mA at 0.3 V drain (tail_unit.csv, tt), beats the latch's fully steered 1.0 mA
-
-* WIRE LOADS
-Cest_ft ft vss 3f ; wire estimate
 .ends cal_force

@@ -9,9 +9,4 @@ XMt cs vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.5
 XRc vdd top vss sky130_fd_pr__res_high_po w=5.73 l=6 ; 0.5 V drop puts the clock high near 1.2 V at 1.71 V, under the data common mode
 XRp top outp vss sky130_fd_pr__res_high_po w=2.85 l=1.9 ; 0.35 to 0.43 V swing, RC into about 120 fF of clock pairs sets the TG lead (cml_stage.csv, m=16 and 100 fF gives 36 ps)
 XRn top outn vss sky130_fd_pr__res_high_po w=2.85 l=1.9
-
-* WIRE LOADS
-Cest_outp outp vss 10f ; wire estimate
-Cest_outn outn vss 10f ; wire estimate
-Cest_top top vss 3f ; wire estimate
 .ends ck2cml

@@ -21,16 +21,4 @@ XMeqb bp tgb bn vddl sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=
 xmux ap an bp bn sp sn yp yn vddl vss vbn sel_mux
 xret yp yn ckn ckp tgx tgxb qp qn vddl vss vbn latch
 xforce qp qn force_en force_val vdd vss vbn cal_force
-
-* WIRE LOADS
-Cest_ckp ckp vss 15f ; wire estimate
-Cest_ckn ckn vss 15f ; wire estimate
-Cest_ap ap vss 8f ; wire estimate
-Cest_an an vss 8f ; wire estimate
-Cest_bp bp vss 8f ; wire estimate
-Cest_bn bn vss 8f ; wire estimate
-Cest_yp yp vss 6f ; wire estimate
-Cest_yn yn vss 6f ; wire estimate
-Cest_qp qp vss 10f ; wire estimate
-Cest_qn qn vss 10f ; wire estimate
 .ends dfe_half

@@ -43,10 +43,4 @@ XMca coma vbn mida vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 
 XMua mida vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=14 mult=14 ; 14 units set the step, simulated on bench/slicer_threshold.sp
 XMcb comb vbn midb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=7 mult=7
 XMub midb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=14 mult=14
-
-* WIRE LOADS
-Cest_coma coma vss 3f ; wire estimate
-Cest_comb comb vss 3f ; wire estimate
-Cest_mida mida vss 2f ; wire estimate
-Cest_midb midb vss 2f ; wire estimate
 .ends h1_dac

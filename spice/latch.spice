@@ -31,11 +31,4 @@ XMdt dtail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd
 * LOADS
 XRp vddl qp vss sky130_fd_pr__res_high_po w=2.85 l=2.2 ; about 390 ohm with heads, 0.45 V swing with the discharge current
 XRn vddl qn vss sky130_fd_pr__res_high_po w=2.85 l=2.2
-
-* WIRE LOADS
-Cest_qp qp vss 6f ; wire estimate
-Cest_qn qn vss 6f ; wire estimate
-Cest_gp gp vss 2f ; wire estimate
-Cest_gn gn vss 2f ; wire estimate
-Cest_tail tail vss 3f ; wire estimate
 .ends latch

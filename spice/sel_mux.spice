@@ -20,7 +20,4 @@ XMbn yp bn cb vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24
 XMt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=18 mult=18 ; 0.9 mA with loads at 2/3, so the output settles in time for the retiming latch at ss_100C_1v71; at ss_m40C_1v71 the tail sits near 0.09 V and gives 0.58 mA
 XRp vddl yp vss sky130_fd_pr__res_high_po w=2.85 l=2.78 ; about 535 ohm at ss_100C_1v71 with heads counted, 0.29 to 0.37 V swing over the corners
 XRn vddl yn vss sky130_fd_pr__res_high_po w=2.85 l=2.78
-Cest_yp yp vss 5f ; wire estimate
-Cest_yn yn vss 5f ; wire estimate
-
 .ends sel_mux

@@ -31,8 +31,4 @@ XMsc outn vdd com vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.1218 as=0
 XMd vdd vdd com vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 mult=32 ; takes a share that grows with temperature and at slow process, where the latch gain is lowest
 XMc com vbn mid vss sky130_fd_pr__nfet_01v8_lvt w=5.2 l=1 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 m=5 mult=5 ; scaled with the sink, so it still holds the sink near 60 mV drain, where tail_unit.csv (vd=0.05) falls from 21 uA at -40 C to 15 uA at ss_100C like the latch gain
 XMu mid vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=13 mult=13 ; 13 units set a step near 3.3 mV, so that 15 steps cover 4 sigma of the raw offset at the slicer input (bench/offset.sp); simulated on bench/slicer_threshold.sp
-
-* WIRE LOADS
-Cest_com com vss 3f ; wire estimate
-Cest_mid mid vss 2f ; wire estimate
 .ends trim_dac
