@@ -395,7 +395,7 @@ The bench fails when the mean pad differential over the compared bits
 exceeds 5 mV, which would mean a charged coupling capacitor. Nothing in the
 lane run comes from a whole-lane probe or from codes derived by the bench.
 
-.. list-table:: Lane figures (CI run, ``signoff run signoff/lane.toml``, bench ``lane``, schematic)
+.. list-table:: Lane figures (CI run, ``signoff run signoff/lane.toml``, bench ``lane``, DFE halves extracted, other blocks schematic)
    :header-rows: 1
 
    * - Figure
@@ -418,70 +418,72 @@ lane run comes from a whole-lane probe or from codes derived by the bench.
      - 127
    * - Energy per bit, pJ, ``vdd`` and ``vddl``, clock path and
        deserialiser included (``energy_pj_per_bit``)
-     - 15.62
-     - 13.73
-     - 13.85
-     - 17.30
+     - 15.80
+     - 13.88
+     - 13.78
+     - 17.52
      - 25 at tt
    * - Sampling margin, model, mV (``model_margin_mv``)
-     - 218.5
-     - 271.9
-     - 290.4
-     - 156.6
+     - 212.0
+     - 261.5
+     - 282.5
+     - 154.8
      -
    * - Sampling margin, transistors, mV (``margin_mv``)
-     - 231.7
-     - 288.3
-     - 302.6
-     - 168.6
+     - 224.4
+     - 270.1
+     - 280.8
+     - 166.1
      -
    * - Margin agreement, % (``margin_error_pct``)
-     - 5.70
-     - 5.69
-     - 4.02
-     - 7.09
+     - 5.52
+     - 3.20
+     - 0.61
+     - 6.80
      - 20
    * - Trained trims ea, eb, oa, ob
-     - 16, 16, 16, 16
-     - 16, 16, 17, 16
-     - 16, 16, 16, 16
-     - 16, 16, 16, 16
+     - 19, 18, 19, 18
+     - 19, 17, 19, 17
+     - 17, 16, 17, 16
+     - 19, 18, 19, 18
      -
    * - Trained h1 even, odd
-     - 8, 8
-     - 11, 11
-     - 7, 7
-     - 8, 8
+     - 9, 9
+     - 12, 12
+     - 9, 9
+     - 9, 9
      -
    * - Final shift code of each half (64 is zero)
-     - 101
-     - 104
-     - 112
-     - 94
+     - 99, 100
+     - 102, 102
+     - 111, 111
+     - 94, 94
      -
    * - Bench clock phase, ps (``phase_ps``)
-     - 227.3
-     - 157.5
-     - 68.2
-     - 289.2
+     - 230.0
+     - 158.3
+     - 70.2
+     - 292.4
      -
    * - Measured TG close against the model's sampling instant, ps (``sampling_error_ps``)
-     - -13.2
-     - -14.9
-     - -13.1
-     - -13.0
+     - -1.4
+     - -4.8
+     - 5.3
+     - -2.3
      -
    * - Mean pad differential over the compared bits, mV (``pad_mean_mv``)
      - 0.28
      - 0.31
      - 0.01
-     - 0.01
+     - 0.00
      - 5
 
 Every figure in this table is from the clean CI run named under the README's
-results table. The transistors read the margin at the lane's own TG closes,
-which fall about 13 ps before the model's sampling instant (the later of TG
-close and latch clock edge). The margins still agree within 7.1%.
+results table, with both DFE halves as the extracted layout. The transistors
+read the margin at the lane's own TG closes, which fall within 5.3 ps of the
+model's sampling instant (the later of TG close and latch clock edge). The
+margins agree within 6.8%. The trained trims sit one to three steps above
+zero, where the drawn slicers' systematic offset puts them.
 
 .. image:: eye_tt_27C_1v80.png
    :alt: slicer input folded on two UI, lane bench at tt_27C_1v80
@@ -547,7 +549,7 @@ We note these limits of the model:
 - The model samples about 25 ps before the pulse peak, so h1 at the sample
   is 25 to 40 mV.
 
-.. list-table:: Model figures (CI run, bench ``lane`` at each corner, model from schematic block decks)
+.. list-table:: Model figures (CI run, bench ``lane`` at each corner, model from block decks with the DFE halves extracted)
    :header-rows: 1
 
    * - Figure
@@ -557,34 +559,34 @@ We note these limits of the model:
      - ff -40 °C
      - Limit
    * - Eye width at 1e-12, UI (``eye_width_ui``)
-     - 0.737
-     - 0.753
-     - 0.778
-     - 0.688
+     - 0.723
+     - 0.745
+     - 0.773
+     - 0.673
      - 0.3 at slow corners (stretch 0.4)
    * - Main cursor at the slicer input, mV (``main_cursor_mv``)
-     - 266.0
-     - 314.6
-     - 332.3
-     - 214.9
+     - 260.1
+     - 305.5
+     - 324.2
+     - 211.4
      - budget 150 at slow corners
    * - First post-cursor at the sampling phase, mV (``h1_mv``)
-     - 30.3
-     - 37.2
-     - 22.5
-     - 33.3
+     - 35.3
+     - 44.9
+     - 29.7
+     - 36.1
      -
    * - Eye centre after the transmitter's symbol start, ps
-     - 4290.8
-     - 4302.0
-     - 4287.1
-     - 4280.9
+     - 4298.0
+     - 4309.0
+     - 4294.0
+     - 4286.8
      -
    * - Training time, µs (``training_us``)
-     - 28.4
-     - 29.6
-     - 24.8
-     - 26.0
+     - 27.7
+     - 28.2
+     - 27.0
+     - 26.8
      - 50
 
 The ``model`` bench of the same CI run printed the same eye widths and
@@ -838,24 +840,28 @@ releases ``cal`` and bisects the pad differential for the threshold through
 the signal pair, at the calibrated code and at code 16, referred to the
 slicer input through that sample's CTLE gain.
 
-.. list-table:: Offset over mismatch (CI run, bench ``offset`` at ``tt_27C_1v80``, 24 samples, seeds 1 to 24, schematic)
+.. list-table:: Offset over mismatch (CI run, bench ``offset`` at ``tt_27C_1v80``, 24 samples, seeds 1 to 24, DFE halves extracted)
    :header-rows: 1
 
    * - Figure
      - Value
      - Limit
    * - Residue after calibration, worst sample, mV (``residual_mv``)
-     - 5.40 (sample 16)
+     - 4.41 (sample 16)
      - 8
    * - Residue, range over the samples, mV
-     - 0.13 to 5.40
+     - 0.13 to 4.41
      -
    * - Raw offset, range, mV (``raw_mv``)
-     - -33.2 to +28.5
+     - -27.7 to +16.8
      -
    * - Raw offset, sigma, mV
-     - 11.34
+     - 13.33
      - reported
+
+On the extracted halves the raw offsets lean negative: the drawn slicers'
+systematic offset of a few mV adds to the mismatch, so the raw sigma about
+its zero is 13.3 mV where the schematic gave 11.3 mV.
 
 The bench mirrors only the plain binary search, not the logic's final trial
 at the code above, so its residue can be up to one step where the logic's is
@@ -1456,13 +1462,21 @@ project before rerunning the row that must catch it.
    * - CTLE degeneration capacitor left out (``ctle_cs_open``)
      - ``ctle_cs_open.patch``: ``XCs`` tied to ``sa`` on both terminals
      - ``eye_width`` (model bench)
-     - 0.753 UI at ``ss_100C_1v71``, 0.778 UI at ``ss_m40C_1v71``
+     - 0.745 UI at ``ss_100C_1v71``, 0.773 UI at ``ss_m40C_1v71``
      - 0 UI at both slow corners, training fails with cause 3
    * - Latch clock stage on the latch supply (``latch_droop``)
-     - ``latch_droop.patch``: each half's ``ck2cml`` supplied from ``vddl``
+     - ``latch_droop.patch``: each half's ``ck2cml`` supplied from ``vddl``,
+       in the schematic and in the layout alike (rebuilt by ``make layout``)
      - ``droop_tcq`` (droop bench)
-     - 4.08 ps at ``ss_100C_1v71``
-     - 10.968 ps at ``ss_100C_1v71``
+     - 6.13 ps at ``ss_100C_1v71``
+     - 12.89 ps at ``ss_100C_1v71`` (5.04 ps or more at every corner)
+   * - Missing via on the select net of the drawn block (``select_via``,
+       ``signoff/dfe_half.toml``)
+     - ``select_via.patch``: the via3 that lands the ``sp`` and ``sn``
+       jumpers on the mux is left out of ``layout/dfe_half.py``
+     - ``lvs`` of ``dfe_half``
+     - match
+     - ``sp`` and ``sn`` each lack the mux's select gate, two unmatched nets
    * - Calibration counting the whole word (``cal_whole_word``)
      - ``cal_whole_word.patch``: ones counted over all 32 bits of the word
      - ``logic_bench`` (known-offset case)
@@ -1579,7 +1593,10 @@ times. Each is one ngspice thread, and the run had about eight busy threads
 on 8 cores, so a wall time is an upper bound on that run's CPU time. The
 whole CI run (`.ci/run` on a clean clone with an empty ``HOME``) took 13.8
 minutes on 8 cores and 80 CPU minutes, against a 30-minute aim. Tests and
-sign-off took 13 minutes of that.
+sign-off took 13 minutes of that. With the drawn block (commit c28ae78) the
+CI run took 21.5 minutes and 128 CPU minutes, the two configurations running
+side by side; the lane bench spent 570 to 651 s of CPU on its transistor lane
+and 267 to 303 s on its block decks a corner.
 
 Open items
 ----------
@@ -1589,9 +1606,9 @@ These are known and not yet acted on. None fails a row in the runs above.
 - The AC front-end response misses the 30 mV jump of the slicer input at the
   TG close (Statistical model). The margins agree within 5.3% at tt, but the
   model's main cursor reads about 11% low.
-- The raw slicer offset is 11.3 mV sigma against the 8 mV design figure,
-  led by the CTLE load resistors. The trim covers 4.3 sigma and the worst of
-  24 samples leaves 5.40 mV. With 2.2 mV of signal-pair residue and up to
+- The raw slicer offset is 13.3 mV sigma on the extracted halves (11.3 mV
+  on the schematic) against the 8 mV design figure, led by the CTLE load
+  resistors. The worst of 24 samples leaves 4.41 mV after calibration. With 2.2 mV of signal-pair residue and up to
   one trim step, we estimate that a fresh 24-sample draw would put some
   sample over 8 mV about one time in eleven.
 - The slicer clock-to-Q at 10 mV is 156 ps at ``ss_100C_1v71`` against its
