@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Layout of dfe_half on SKY130, drawn with gdstk."""
 import argparse
 from pathlib import Path
 
@@ -1930,17 +1929,6 @@ def strap4(top, x, y0, y1):
     box(top, MET4, x - 0.2, min(y0, y1), x + 0.2, max(y0, y1))
 
 
-def bus(top, y, points, width=0.5, text=None, reach=()):
-    """An m3 bus at y joined to each pad by an m4 jumper; reach adds x positions the bus must span."""
-    xs = [px for px, _ in points] + list(reach)
-    box(top, MET3, min(xs) - 0.25, y - width / 2, max(xs) + 0.25, y + width / 2)
-    for px, py in points:
-        if abs(py - y) > 1e-6:
-            strap4(top, px, py, y)
-    if text:
-        label(top, MET3, text, (min(xs) + max(xs)) / 2, y)
-
-
 # OUTPUT EQUALIZER
 COLUMN = 14.94     # slicer output pads, qp to qn, in every cell under a latch
 
@@ -2212,10 +2200,8 @@ PORTS = ("inp inn tg tgb tgx tgxb sp sn qp qn ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb
 
 
 def children():
-    drawings = {"latch": "draw_latch", "trim_dac": "draw_trim_dac", "h1_half": "draw_h1_half",
-                "h1_bits": "draw_h1_bits", "sel_mux": "draw_sel_mux", "ck2cml": "draw_ck2cml",
-                "cal_force": "draw_cal_force", "dfe_eq": "draw_eq"}
-    return {cell: globals()[name] for cell, name in drawings.items() if name in globals()}
+    return {"latch": draw_latch, "trim_dac": draw_trim_dac, "h1_half": draw_h1_half, "h1_bits": draw_h1_bits,
+            "sel_mux": draw_sel_mux, "ck2cml": draw_ck2cml, "cal_force": draw_cal_force, "dfe_eq": draw_eq}
 
 
 def main():
