@@ -11,8 +11,9 @@ JOBS ?= $(shell nproc)
 BENCHES ?= $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in \
 	tomllib.load(open('signoff/lane.toml', 'rb'))['bench'] if 'deck' in b))")
 
-DFE_SCHEMATIC := spice/dfe_half.spice spice/latch.spice spice/ck2cml.spice spice/trim_dac.spice \
-	spice/h1_dac.spice spice/sel_mux.spice spice/cal_force.spice
+# The drawn block's schematic files, as its configuration lists them.
+DFE_SCHEMATIC := $(shell $(PYTHON) -c "import tomllib; print(' '.join(\
+	tomllib.load(open('signoff/dfe_half.toml', 'rb'))['library']['schematic']))")
 
 .PHONY: all setup build channel layout layout-plot layout-figures tables model lane benches frontends check signoff clean
 

@@ -2089,9 +2089,7 @@ def build(library):
     # CHANNEL 3: retimed outputs, retiming clock, supplies (centre only)
     ch3 = Channel(row_c - latch_h, ["qp", "qn", "ckp", "ckn", "vss", "vbn", "vddl"])
     # cal_force's qn pad right under the retiming latch's, so their jumpers make one line
-    force_cell, force_pins = cells["cal_force"]
-    force_x = ret["qn"][0][0] - (force_pins["qn"][0][0] - force_cell.bounding_box()[0][0])
-    force = put("cal_force", force_x, ch3.bottom - size("cal_force")[1])
+    force = put_on("cal_force", "qn", ret["qn"][0][0], ch3.bottom)
 
     # CHANNEL 4: trim codes, force controls, supplies
     row_d = min(row_c - size("trim_dac")[1], ch3.bottom - size("cal_force")[1])
