@@ -6,7 +6,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.frontend import FrontEnd, FrontEndError  # noqa: E402
+from model.frontend import PERIOD_PS, PHASE_CODES, FrontEnd, FrontEndError  # noqa: E402
+
+STEP_PS = PERIOD_PS / PHASE_CODES
 
 
 def record():
@@ -60,3 +62,78 @@ def test_unreadable_file_fails(tmp_path):
         FrontEnd.from_json(path)
     with pytest.raises(FrontEndError):
         FrontEnd.from_json(tmp_path / "missing.json")
+
+
+# PHASE FIELDS
+def phase_record():
+    """A record whose even instant at code c is 4000 ps + c steps, the odd one 2 ps later, and whose
+    cursors at code c are (c, 300 - c, -c)."""
+    data = record()
+    data["code_cursors_mv"] = {half: [[float(code), 300.0 - code, -float(code)] for code in range(PHASE_CODES)]
+                               for half in ("even", "odd")}
+    data["code_sample_ps"] = {"even": [4000.0 + code * STEP_PS for code in range(PHASE_CODES)],
+                              "odd": [4002.0 + code * STEP_PS for code in range(PHASE_CODES)]}
+    data["centre_code"] = 37
+    return data
+
+
+def test_phase_fields_round_trip(tmp_path):
+    front = FrontEnd.from_dict(phase_record())
+    assert front.centre_code == 37
+    assert front.cursors_at(5) == {"even": [5.0, 295.0, -5.0], "odd": [5.0, 295.0, -5.0]}
+    assert front.code_sample_ps["odd"][127] == pytest.approx(4002.0 + 127 * STEP_PS)
+    front.to_json(tmp_path / "front.json")
+    text = (tmp_path / "front.json").read_text()
+    assert "[126.0, 174.0, -126.0]" in text
+    assert FrontEnd.from_json(tmp_path / "front.json") == front
+
+
+def test_record_without_phase_fields_has_no_codes(tmp_path):
+    front = FrontEnd.from_dict(record())
+    assert front.centre_code is None and front.code_cursors_mv is None
+    with pytest.raises(FrontEndError):
+        front.cursors_at(0)
+    front.to_json(tmp_path / "front.json")
+    assert "centre_code" not in json.loads((tmp_path / "front.json").read_text())
+
+
+@pytest.mark.parametrize("code", [-1, 128, True, 2.0, "3"])
+def test_code_outside_the_turn_fails(code):
+    with pytest.raises(FrontEndError):
+        FrontEnd.from_dict(phase_record()).cursors_at(code)
+
+
+def swap(values, first, second):
+    values[first], values[second] = values[second], values[first]
+
+
+@pytest.mark.parametrize("damage", [
+    lambda r: r.pop("centre_code"),
+    lambda r: r.pop("code_sample_ps"),
+    lambda r: r.__setitem__("centre_code", 128),
+    lambda r: r.__setitem__("centre_code", -1),
+    lambda r: r.__setitem__("centre_code", True),
+    lambda r: r.__setitem__("centre_code", 37.0),
+    lambda r: r["code_cursors_mv"]["odd"].pop(),
+    lambda r: r["code_sample_ps"]["even"].pop(),
+    lambda r: r["code_cursors_mv"]["even"][9].append(1.0),
+    lambda r: r["code_cursors_mv"]["even"][9].__setitem__(1, float("nan")),
+    lambda r: r["code_sample_ps"]["odd"].__setitem__(3, "late"),
+    lambda r: swap(r["code_sample_ps"]["even"], 40, 41),
+    lambda r: swap(r["code_sample_ps"]["odd"], 100, 101),
+    lambda r: r["code_sample_ps"]["even"].__setitem__(127, 4000.0 + PERIOD_PS),
+    lambda r: r["code_sample_ps"]["odd"].__setitem__(0, 4002.0 - PERIOD_PS / 4 - 1),
+    lambda r: r["code_sample_ps"].pop("odd"),
+])
+def test_garbled_phase_fields_fail(damage):
+    broken = phase_record()
+    damage(broken)
+    with pytest.raises(FrontEndError):
+        FrontEnd.from_dict(broken)
+
+
+def test_instants_just_inside_a_period_pass():
+    data = phase_record()
+    data["code_sample_ps"]["even"][127] = 4000.0 + PERIOD_PS - 0.01
+    data["code_sample_ps"]["odd"][127] = 4000.0 + PERIOD_PS + 1.0
+    assert FrontEnd.from_dict(data).code_sample_ps["even"][127] == pytest.approx(4000.0 + PERIOD_PS - 0.01)
