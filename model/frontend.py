@@ -10,6 +10,7 @@ TRIM_ZERO = 16
 SHIFT_ZERO = 64
 PHASE_CODES = 128
 PERIOD_PS = 2e12 / 3e9          # one clock period, two UI
+STEP_PS = PERIOD_PS / PHASE_CODES
 PHASE_FIELDS = ("code_cursors_mv", "code_sample_ps", "centre_code")
 
 
@@ -117,7 +118,11 @@ class FrontEnd:
 
     def check_codes(self):
         """The phase fields: 128 codes a half, one cursor list length, and instants that rise through
-        less than one period from code 0, with the odd half within half a UI of the even one."""
+        less than one period from code 0, with the odd half within half a UI of the even one.
+
+        An instant may fall by less than one step from a code to the next, which the phase interpolator's
+        DNL row judges; a fall of a step or more is a broken record.
+        """
         if self.code_cursors_mv is None or self.code_sample_ps is None or self.centre_code is None:
             raise FrontEndError("front end record: the phase fields come together")
         if isinstance(self.centre_code, bool) or not isinstance(self.centre_code, int) \
@@ -134,8 +139,8 @@ class FrontEnd:
             values = [value for cursors in table for value in cursors] + list(instants)
             if not all(math.isfinite(value) for value in values):
                 raise FrontEndError(f"{half} phase fields hold a value that is not finite")
-            if any(later <= earlier for earlier, later in zip(instants, instants[1:])):
-                raise FrontEndError(f"{half} sampling instants do not rise with the phase code")
+            if any(later <= earlier - STEP_PS for earlier, later in zip(instants, instants[1:])):
+                raise FrontEndError(f"{half} sampling instant falls by a step or more from one phase code to the next")
             if instants[-1] - instants[0] >= PERIOD_PS:
                 raise FrontEndError(f"{half} sampling instants span {instants[-1] - instants[0]:.1f} ps, "
                                     f"a period or more")

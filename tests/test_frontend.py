@@ -119,8 +119,9 @@ def swap(values, first, second):
     lambda r: r["code_cursors_mv"]["even"][9].append(1.0),
     lambda r: r["code_cursors_mv"]["even"][9].__setitem__(1, float("nan")),
     lambda r: r["code_sample_ps"]["odd"].__setitem__(3, "late"),
-    lambda r: swap(r["code_sample_ps"]["even"], 40, 41),
-    lambda r: swap(r["code_sample_ps"]["odd"], 100, 101),
+    lambda r: swap(r["code_sample_ps"]["even"], 40, 42),
+    lambda r: swap(r["code_sample_ps"]["odd"], 100, 102),
+    lambda r: r["code_sample_ps"]["even"].__setitem__(9, 4000.0 + 11 * STEP_PS + 0.01),
     lambda r: r["code_sample_ps"]["even"].__setitem__(127, 4000.0 + PERIOD_PS),
     lambda r: r["code_sample_ps"]["odd"].__setitem__(0, 4002.0 - PERIOD_PS / 4 - 1),
     lambda r: r["code_sample_ps"].pop("odd"),
@@ -130,6 +131,12 @@ def test_garbled_phase_fields_fail(damage):
     damage(broken)
     with pytest.raises(FrontEndError):
         FrontEnd.from_dict(broken)
+
+
+def test_instant_falling_under_a_step_passes():
+    data = phase_record()
+    data["code_sample_ps"]["even"][9] = 4000.0 + 10 * STEP_PS - 0.01
+    assert FrontEnd.from_dict(data).code_sample_ps["even"][9] == pytest.approx(4000.0 + 10 * STEP_PS - 0.01)
 
 
 def test_instants_just_inside_a_period_pass():
