@@ -2,7 +2,7 @@ Select loop of two DFE halves at 3 Gb/s: capture slack from a settled level
 .include spice/dfe_half.spice
 .include spice/sel_mux.spice
 .include spice/cml2cmos.spice
-.param T=666.667p UI=333.333p t0=0.4n tedge=40p gap=25p
+.param T=666.667p UI=333.333p t0=0.2n tedge=40p gap=25p
 .param vcm=1.45 big=0.15 vod=0.01 hcode=8 roff1=0 roff2=0
 .param cea=16 ceb=16 coa=16 cob=16 cr1=16 cr2=16
 .param lvx=0.023 lvy=-0.023 dstart=0 dstep=8p
@@ -34,51 +34,51 @@ Ctgob tgob 0 40f
 * slicer's previous sample (lvx for slicer A, lvy for slicer B). The measured bits are UI 6, 10, 16, 20
 * (even half) and 27, 31, 37, 41 (odd half), and the other half's decisions alternate around each of them.
 Vdp dps 0 PWL(
-+ 0.0p {vcm+(-big)/2} 546.7p {vcm+(-big)/2} 586.7p {vcm+(big)/2} 880.0p {vcm+(big)/2} 920.0p {vcm+(big)/2}
-+ 1213.3p {vcm+(big)/2} 1253.3p {vcm+(-big)/2} 1546.7p {vcm+(-big)/2} 1586.7p {vcm+(big)/2}
-+ 1880.0p {vcm+(big)/2} 1920.0p {vcm+(big)/2} 2213.3p {vcm+(big)/2} 2253.3p {vcm+(lvx)/2}
-+ 2546.7p {vcm+(lvx)/2} 2586.7p {vcm+(-big)/2} 2880.0p {vcm+(-big)/2} 2920.0p {vcm+(big)/2}
-+ 3213.3p {vcm+(big)/2} 3253.3p {vcm+(big)/2} 3546.7p {vcm+(big)/2} 3586.7p {vcm+(lvx)/2}
-+ 3880.0p {vcm+(lvx)/2} 3920.0p {vcm+(-big)/2} 4213.3p {vcm+(-big)/2} 4253.3p {vcm+(-big)/2}
-+ 4546.7p {vcm+(-big)/2} 4586.7p {vcm+(big)/2} 4880.0p {vcm+(big)/2} 4920.0p {vcm+(-big)/2}
-+ 5213.3p {vcm+(-big)/2} 5253.3p {vcm+(-big)/2} 5546.7p {vcm+(-big)/2} 5586.7p {vcm+(lvy)/2}
-+ 5880.0p {vcm+(lvy)/2} 5920.0p {vcm+(big)/2} 6213.3p {vcm+(big)/2} 6253.3p {vcm+(-big)/2}
-+ 6546.7p {vcm+(-big)/2} 6586.7p {vcm+(-big)/2} 6880.0p {vcm+(-big)/2} 6920.0p {vcm+(lvy)/2}
-+ 7213.3p {vcm+(lvy)/2} 7253.3p {vcm+(big)/2} 7546.7p {vcm+(big)/2} 7586.7p {vcm+(big)/2}
-+ 7880.0p {vcm+(big)/2} 7920.0p {vcm+(big)/2} 8213.3p {vcm+(big)/2} 8253.3p {vcm+(-big)/2}
-+ 8546.7p {vcm+(-big)/2} 8586.7p {vcm+(big)/2} 8880.0p {vcm+(big)/2} 8920.0p {vcm+(big)/2}
-+ 9213.3p {vcm+(big)/2} 9253.3p {vcm+(lvx)/2} 9546.7p {vcm+(lvx)/2} 9586.7p {vcm+(-big)/2}
-+ 9880.0p {vcm+(-big)/2} 9920.0p {vcm+(big)/2} 10213.3p {vcm+(big)/2} 10253.3p {vcm+(big)/2}
-+ 10546.7p {vcm+(big)/2} 10586.7p {vcm+(lvx)/2} 10880.0p {vcm+(lvx)/2} 10920.0p {vcm+(-big)/2}
-+ 11213.3p {vcm+(-big)/2} 11253.3p {vcm+(-big)/2} 11546.7p {vcm+(-big)/2} 11586.7p {vcm+(big)/2}
-+ 11880.0p {vcm+(big)/2} 11920.0p {vcm+(-big)/2} 12213.3p {vcm+(-big)/2} 12253.3p {vcm+(-big)/2}
-+ 12546.7p {vcm+(-big)/2} 12586.7p {vcm+(lvy)/2} 12880.0p {vcm+(lvy)/2} 12920.0p {vcm+(big)/2}
-+ 13213.3p {vcm+(big)/2} 13253.3p {vcm+(-big)/2} 13546.7p {vcm+(-big)/2} 13586.7p {vcm+(-big)/2}
-+ 13880.0p {vcm+(-big)/2} 13920.0p {vcm+(lvy)/2} 14213.3p {vcm+(lvy)/2} 14253.3p {vcm+(big)/2}
-+ 14546.7p {vcm+(big)/2} 14586.7p {vcm+(big)/2} 14880.0p {vcm+(big)/2} )
++ 0 {vcm+(-big)/2} {t0+146.7p} {vcm+(-big)/2} {t0+186.7p} {vcm+(big)/2} {t0+480.0p} {vcm+(big)/2} {t0+520.0p} {vcm+(big)/2}
++ {t0+813.3p} {vcm+(big)/2} {t0+853.3p} {vcm+(-big)/2} {t0+1146.7p} {vcm+(-big)/2} {t0+1186.7p} {vcm+(big)/2}
++ {t0+1480.0p} {vcm+(big)/2} {t0+1520.0p} {vcm+(big)/2} {t0+1813.3p} {vcm+(big)/2} {t0+1853.3p} {vcm+(lvx)/2}
++ {t0+2146.7p} {vcm+(lvx)/2} {t0+2186.7p} {vcm+(-big)/2} {t0+2480.0p} {vcm+(-big)/2} {t0+2520.0p} {vcm+(big)/2}
++ {t0+2813.3p} {vcm+(big)/2} {t0+2853.3p} {vcm+(big)/2} {t0+3146.7p} {vcm+(big)/2} {t0+3186.7p} {vcm+(lvx)/2}
++ {t0+3480.0p} {vcm+(lvx)/2} {t0+3520.0p} {vcm+(-big)/2} {t0+3813.3p} {vcm+(-big)/2} {t0+3853.3p} {vcm+(-big)/2}
++ {t0+4146.7p} {vcm+(-big)/2} {t0+4186.7p} {vcm+(big)/2} {t0+4480.0p} {vcm+(big)/2} {t0+4520.0p} {vcm+(-big)/2}
++ {t0+4813.3p} {vcm+(-big)/2} {t0+4853.3p} {vcm+(-big)/2} {t0+5146.7p} {vcm+(-big)/2} {t0+5186.7p} {vcm+(lvy)/2}
++ {t0+5480.0p} {vcm+(lvy)/2} {t0+5520.0p} {vcm+(big)/2} {t0+5813.3p} {vcm+(big)/2} {t0+5853.3p} {vcm+(-big)/2}
++ {t0+6146.7p} {vcm+(-big)/2} {t0+6186.7p} {vcm+(-big)/2} {t0+6480.0p} {vcm+(-big)/2} {t0+6520.0p} {vcm+(lvy)/2}
++ {t0+6813.3p} {vcm+(lvy)/2} {t0+6853.3p} {vcm+(big)/2} {t0+7146.7p} {vcm+(big)/2} {t0+7186.7p} {vcm+(big)/2}
++ {t0+7480.0p} {vcm+(big)/2} {t0+7520.0p} {vcm+(big)/2} {t0+7813.3p} {vcm+(big)/2} {t0+7853.3p} {vcm+(-big)/2}
++ {t0+8146.7p} {vcm+(-big)/2} {t0+8186.7p} {vcm+(big)/2} {t0+8480.0p} {vcm+(big)/2} {t0+8520.0p} {vcm+(big)/2}
++ {t0+8813.3p} {vcm+(big)/2} {t0+8853.3p} {vcm+(lvx)/2} {t0+9146.7p} {vcm+(lvx)/2} {t0+9186.7p} {vcm+(-big)/2}
++ {t0+9480.0p} {vcm+(-big)/2} {t0+9520.0p} {vcm+(big)/2} {t0+9813.3p} {vcm+(big)/2} {t0+9853.3p} {vcm+(big)/2}
++ {t0+10146.7p} {vcm+(big)/2} {t0+10186.7p} {vcm+(lvx)/2} {t0+10480.0p} {vcm+(lvx)/2} {t0+10520.0p} {vcm+(-big)/2}
++ {t0+10813.3p} {vcm+(-big)/2} {t0+10853.3p} {vcm+(-big)/2} {t0+11146.7p} {vcm+(-big)/2} {t0+11186.7p} {vcm+(big)/2}
++ {t0+11480.0p} {vcm+(big)/2} {t0+11520.0p} {vcm+(-big)/2} {t0+11813.3p} {vcm+(-big)/2} {t0+11853.3p} {vcm+(-big)/2}
++ {t0+12146.7p} {vcm+(-big)/2} {t0+12186.7p} {vcm+(lvy)/2} {t0+12480.0p} {vcm+(lvy)/2} {t0+12520.0p} {vcm+(big)/2}
++ {t0+12813.3p} {vcm+(big)/2} {t0+12853.3p} {vcm+(-big)/2} {t0+13146.7p} {vcm+(-big)/2} {t0+13186.7p} {vcm+(-big)/2}
++ {t0+13480.0p} {vcm+(-big)/2} {t0+13520.0p} {vcm+(lvy)/2} {t0+13813.3p} {vcm+(lvy)/2} {t0+13853.3p} {vcm+(big)/2}
++ {t0+14146.7p} {vcm+(big)/2} {t0+14186.7p} {vcm+(big)/2} {t0+14480.0p} {vcm+(big)/2} )
 Vdn dns 0 PWL(
-+ 0.0p {vcm-(-big)/2} 546.7p {vcm-(-big)/2} 586.7p {vcm-(big)/2} 880.0p {vcm-(big)/2} 920.0p {vcm-(big)/2}
-+ 1213.3p {vcm-(big)/2} 1253.3p {vcm-(-big)/2} 1546.7p {vcm-(-big)/2} 1586.7p {vcm-(big)/2}
-+ 1880.0p {vcm-(big)/2} 1920.0p {vcm-(big)/2} 2213.3p {vcm-(big)/2} 2253.3p {vcm-(lvx)/2}
-+ 2546.7p {vcm-(lvx)/2} 2586.7p {vcm-(-big)/2} 2880.0p {vcm-(-big)/2} 2920.0p {vcm-(big)/2}
-+ 3213.3p {vcm-(big)/2} 3253.3p {vcm-(big)/2} 3546.7p {vcm-(big)/2} 3586.7p {vcm-(lvx)/2}
-+ 3880.0p {vcm-(lvx)/2} 3920.0p {vcm-(-big)/2} 4213.3p {vcm-(-big)/2} 4253.3p {vcm-(-big)/2}
-+ 4546.7p {vcm-(-big)/2} 4586.7p {vcm-(big)/2} 4880.0p {vcm-(big)/2} 4920.0p {vcm-(-big)/2}
-+ 5213.3p {vcm-(-big)/2} 5253.3p {vcm-(-big)/2} 5546.7p {vcm-(-big)/2} 5586.7p {vcm-(lvy)/2}
-+ 5880.0p {vcm-(lvy)/2} 5920.0p {vcm-(big)/2} 6213.3p {vcm-(big)/2} 6253.3p {vcm-(-big)/2}
-+ 6546.7p {vcm-(-big)/2} 6586.7p {vcm-(-big)/2} 6880.0p {vcm-(-big)/2} 6920.0p {vcm-(lvy)/2}
-+ 7213.3p {vcm-(lvy)/2} 7253.3p {vcm-(big)/2} 7546.7p {vcm-(big)/2} 7586.7p {vcm-(big)/2}
-+ 7880.0p {vcm-(big)/2} 7920.0p {vcm-(big)/2} 8213.3p {vcm-(big)/2} 8253.3p {vcm-(-big)/2}
-+ 8546.7p {vcm-(-big)/2} 8586.7p {vcm-(big)/2} 8880.0p {vcm-(big)/2} 8920.0p {vcm-(big)/2}
-+ 9213.3p {vcm-(big)/2} 9253.3p {vcm-(lvx)/2} 9546.7p {vcm-(lvx)/2} 9586.7p {vcm-(-big)/2}
-+ 9880.0p {vcm-(-big)/2} 9920.0p {vcm-(big)/2} 10213.3p {vcm-(big)/2} 10253.3p {vcm-(big)/2}
-+ 10546.7p {vcm-(big)/2} 10586.7p {vcm-(lvx)/2} 10880.0p {vcm-(lvx)/2} 10920.0p {vcm-(-big)/2}
-+ 11213.3p {vcm-(-big)/2} 11253.3p {vcm-(-big)/2} 11546.7p {vcm-(-big)/2} 11586.7p {vcm-(big)/2}
-+ 11880.0p {vcm-(big)/2} 11920.0p {vcm-(-big)/2} 12213.3p {vcm-(-big)/2} 12253.3p {vcm-(-big)/2}
-+ 12546.7p {vcm-(-big)/2} 12586.7p {vcm-(lvy)/2} 12880.0p {vcm-(lvy)/2} 12920.0p {vcm-(big)/2}
-+ 13213.3p {vcm-(big)/2} 13253.3p {vcm-(-big)/2} 13546.7p {vcm-(-big)/2} 13586.7p {vcm-(-big)/2}
-+ 13880.0p {vcm-(-big)/2} 13920.0p {vcm-(lvy)/2} 14213.3p {vcm-(lvy)/2} 14253.3p {vcm-(big)/2}
-+ 14546.7p {vcm-(big)/2} 14586.7p {vcm-(big)/2} 14880.0p {vcm-(big)/2} )
++ 0 {vcm-(-big)/2} {t0+146.7p} {vcm-(-big)/2} {t0+186.7p} {vcm-(big)/2} {t0+480.0p} {vcm-(big)/2} {t0+520.0p} {vcm-(big)/2}
++ {t0+813.3p} {vcm-(big)/2} {t0+853.3p} {vcm-(-big)/2} {t0+1146.7p} {vcm-(-big)/2} {t0+1186.7p} {vcm-(big)/2}
++ {t0+1480.0p} {vcm-(big)/2} {t0+1520.0p} {vcm-(big)/2} {t0+1813.3p} {vcm-(big)/2} {t0+1853.3p} {vcm-(lvx)/2}
++ {t0+2146.7p} {vcm-(lvx)/2} {t0+2186.7p} {vcm-(-big)/2} {t0+2480.0p} {vcm-(-big)/2} {t0+2520.0p} {vcm-(big)/2}
++ {t0+2813.3p} {vcm-(big)/2} {t0+2853.3p} {vcm-(big)/2} {t0+3146.7p} {vcm-(big)/2} {t0+3186.7p} {vcm-(lvx)/2}
++ {t0+3480.0p} {vcm-(lvx)/2} {t0+3520.0p} {vcm-(-big)/2} {t0+3813.3p} {vcm-(-big)/2} {t0+3853.3p} {vcm-(-big)/2}
++ {t0+4146.7p} {vcm-(-big)/2} {t0+4186.7p} {vcm-(big)/2} {t0+4480.0p} {vcm-(big)/2} {t0+4520.0p} {vcm-(-big)/2}
++ {t0+4813.3p} {vcm-(-big)/2} {t0+4853.3p} {vcm-(-big)/2} {t0+5146.7p} {vcm-(-big)/2} {t0+5186.7p} {vcm-(lvy)/2}
++ {t0+5480.0p} {vcm-(lvy)/2} {t0+5520.0p} {vcm-(big)/2} {t0+5813.3p} {vcm-(big)/2} {t0+5853.3p} {vcm-(-big)/2}
++ {t0+6146.7p} {vcm-(-big)/2} {t0+6186.7p} {vcm-(-big)/2} {t0+6480.0p} {vcm-(-big)/2} {t0+6520.0p} {vcm-(lvy)/2}
++ {t0+6813.3p} {vcm-(lvy)/2} {t0+6853.3p} {vcm-(big)/2} {t0+7146.7p} {vcm-(big)/2} {t0+7186.7p} {vcm-(big)/2}
++ {t0+7480.0p} {vcm-(big)/2} {t0+7520.0p} {vcm-(big)/2} {t0+7813.3p} {vcm-(big)/2} {t0+7853.3p} {vcm-(-big)/2}
++ {t0+8146.7p} {vcm-(-big)/2} {t0+8186.7p} {vcm-(big)/2} {t0+8480.0p} {vcm-(big)/2} {t0+8520.0p} {vcm-(big)/2}
++ {t0+8813.3p} {vcm-(big)/2} {t0+8853.3p} {vcm-(lvx)/2} {t0+9146.7p} {vcm-(lvx)/2} {t0+9186.7p} {vcm-(-big)/2}
++ {t0+9480.0p} {vcm-(-big)/2} {t0+9520.0p} {vcm-(big)/2} {t0+9813.3p} {vcm-(big)/2} {t0+9853.3p} {vcm-(big)/2}
++ {t0+10146.7p} {vcm-(big)/2} {t0+10186.7p} {vcm-(lvx)/2} {t0+10480.0p} {vcm-(lvx)/2} {t0+10520.0p} {vcm-(-big)/2}
++ {t0+10813.3p} {vcm-(-big)/2} {t0+10853.3p} {vcm-(-big)/2} {t0+11146.7p} {vcm-(-big)/2} {t0+11186.7p} {vcm-(big)/2}
++ {t0+11480.0p} {vcm-(big)/2} {t0+11520.0p} {vcm-(-big)/2} {t0+11813.3p} {vcm-(-big)/2} {t0+11853.3p} {vcm-(-big)/2}
++ {t0+12146.7p} {vcm-(-big)/2} {t0+12186.7p} {vcm-(lvy)/2} {t0+12480.0p} {vcm-(lvy)/2} {t0+12520.0p} {vcm-(big)/2}
++ {t0+12813.3p} {vcm-(big)/2} {t0+12853.3p} {vcm-(-big)/2} {t0+13146.7p} {vcm-(-big)/2} {t0+13186.7p} {vcm-(-big)/2}
++ {t0+13480.0p} {vcm-(-big)/2} {t0+13520.0p} {vcm-(lvy)/2} {t0+13813.3p} {vcm-(lvy)/2} {t0+13853.3p} {vcm-(big)/2}
++ {t0+14146.7p} {vcm-(big)/2} {t0+14186.7p} {vcm-(big)/2} {t0+14480.0p} {vcm-(big)/2} )
 Rdp dps slp 200
 Rdn dns sln 200
 Cslp slp 0 20f
@@ -253,7 +253,6 @@ xrep2 rp2 rn2 tgrs tgrbs tgrxs tgrxbs rsps rsns rd r2qp r2qn r24 r23 r22 r21 r20
 
 .control
 let ui = 333.333e-12
-let tstart = 0.4e-9
 let halfvdd = 0
 let settled = 0.8
 let s0 = 0
@@ -268,12 +267,28 @@ let worst = vector(5)*0
 let settle_fail = 0
 let capture_fail = 0
 
+* RUN START AND SAVED NETS
+* Every source holds its first value until the first TG edge (t0 - tedge/2) or, with alternating replica
+* inputs, until their first edge a quarter period before t0. The circuit rests at its operating point until
+* then, so t0 only shifts the run. Runs with steady replica inputs start at 50 ps, the others at 0.2 ns.
+* Only the probed nets are saved, because every control line walks all stored vectors.
+let tquiet = 50e-12
+let tactive = 0.2e-9
+set probes = ( vdd tge tgo qep qen qop qon r1qp r1qn r2qp r2qn xrep1.tgr xrep1.tgrx )
+set probes = ( $probes xeven.ap xeven.an xeven.bp xeven.bn xeven.yp xeven.yn )
+set probes = ( $probes xodd.ap xodd.an xodd.bp xodd.bn xodd.yp xodd.yn )
+set probes = ( $probes xrep1.xhalf.ap xrep1.xhalf.an xrep1.xhalf.yp xrep1.xhalf.yn )
+set probes = ( $probes xrep2.xhalf.ap xrep2.xhalf.an xrep2.xhalf.yp xrep2.xhalf.yn )
+
 * TRIM CALIBRATION
 * Every slicer is trimmed as the lane's calibration does it, with h1 off and zero input: a successive
 * approximation from the top bit that keeps a ctrial ccode when at least two of three decisions are cones.
+save $probes
 op
 let const.halfvdd = v(vdd)/2
 setplot const
+let tstart = tquiet
+alterparam t0 = $&tstart
 alterparam big = 0
 alterparam lvx = 0
 alterparam lvy = 0
@@ -300,6 +315,7 @@ while bitval > 0.5
   alterparam cr1 = $&t_r1
   alterparam cr2 = $&t_r2
   reset
+  save $probes
   tran 10p $&tcal
   let ec0 = v(xeven.ap) - v(xeven.an)
   let ec1 = v(xeven.bp) - v(xeven.bn)
@@ -363,22 +379,24 @@ echo "trim codes (even A, even B, odd A, odd B, replicas) $&c_ea $&c_eb $&c_oa $
 
 * THRESHOLD OF SLICER A AT THE H1 CODE, AND OF EACH REPLICA'S SLICER
 * bisection on UI 6, where slicer A follows a +big sample and is selected; the replicas' slicers (h1 off)
-* see a steady input in the same runs and decide after their second TG close
+* see a steady input in the same runs and decide after their second TG close. The trim leaves each
+* replica's threshold within one trim step below zero, so the replicas are bisected from -6 to +2 mV
+* in all but the last run.
 let bracket_lo = 0.01
 let bracket_hi = 0.05
 let lo = bracket_lo
 let hi = bracket_hi
-let rlo1 = -0.05
-let rhi1 = 0.05
-let rlo2 = -0.05
-let rhi2 = 0.05
+let rbracket_lo = -0.006
+let rbracket_hi = 0.002
+let rlo1 = rbracket_lo
+let rhi1 = rbracket_hi
+let rlo2 = rbracket_lo
+let rhi2 = rbracket_hi
 let tdecide = tstart + 6*ui + 280e-12
 let tbisect = tdecide + 20e-12
 let iter = 0
-op
-let const.halfvdd = v(vdd)/2
 alterparam vod = 0
-while iter < 7
+while iter < 6
   setplot const
   let trial = (lo + hi)/2
   let rtrial1 = (rlo1 + rhi1)/2
@@ -387,6 +405,7 @@ while iter < 7
   alterparam roff1 = $&rtrial1
   alterparam roff2 = $&rtrial2
   reset
+  save $probes
   tran 10p $&tbisect
   let da = v(xeven.ap) - v(xeven.an)
   let dr1 = v(xrep1.xhalf.ap) - v(xrep1.xhalf.an)
@@ -420,14 +439,36 @@ let replica1_mv = rth1*1e3
 let replica2_mv = rth2*1e3
 echo "replica1_threshold_mv = $&replica1_mv"
 echo "replica2_threshold_mv = $&replica2_mv"
+let rinside = 1
+if rth1 < rbracket_lo + 0.0002 | rth2 < rbracket_lo + 0.0002
+  let rinside = 0
+end
+if rth1 > rbracket_hi - 0.0002 | rth2 > rbracket_hi - 0.0002
+  let rinside = 0
+end
 
-* REPLICA DATA TIMING
-* one short run with the replicas centred and alternating, for the first data-to-close time
+* LAST THRESHOLD RUN, WITH THE REPLICA DATA TIMING
+* The replicas are centred and alternate, for the first data-to-close time. Their inputs move before t0,
+* so this run starts at 0.2 ns.
+let trial = (lo + hi)/2
+alterparam lvx = $&trial
 alterparam vod = 0.01
 alterparam roff1 = $&rth1
 alterparam roff2 = $&rth2
+let tstart = tactive
+alterparam t0 = $&tstart
 reset
+save $probes
+let tdecide = tstart + 6*ui + 280e-12
+let tbisect = tdecide + 20e-12
 tran 10p $&tbisect
+let da = v(xeven.ap) - v(xeven.an)
+meas tran decided find da at=$&tdecide
+if decided > 0
+  let const.hi = const.trial
+else
+  let const.lo = const.trial
+end
 let ye = v(xeven.yp) - v(xeven.yn)
 let y1 = v(xrep1.xhalf.yp) - v(xrep1.xhalf.yn)
 let y2 = v(xrep2.xhalf.yp) - v(xrep2.xhalf.yn)
@@ -462,6 +503,7 @@ alterparam lvy = $&vy
 alterparam dstart = $&ds
 alterparam dstep = 8.3e-12
 reset
+save $probes
 let tstop = tstart + 42*ui + 300e-12
 tran 10p $&tstop
 set loopplot = $curplot
@@ -734,19 +776,23 @@ echo "setup_rise_ps = $&setup_rise_ps"
 if inside = 0
   echo "the threshold lies outside the bisection bracket, so no slack is given"
 else
-  if setup_found = 0
-    echo "the setup was not found within the replica sweep, so no slack is given"
+  if rinside = 0
+    echo "a replica threshold lies outside its bisection bracket, so no slack is given"
   else
-    if settle_fail > 0
-      echo "$&settle_fail measured bits never reached the settled level, so no slack is given"
+    if setup_found = 0
+      echo "the setup was not found within the replica sweep, so no slack is given"
     else
-      echo "worst_ui = $&worst_ui"
-      echo "decision_settle_ps = $&decision_settle_ps"
-      echo "select_settle_ps = $&select_settle_ps"
-      echo "settle_ps = $&settle_ps"
-      echo "close_ps = $&close_ps"
-      echo "setup_ps = $&setup_ps"
-      echo "slack_ps = $&slack_ps"
+      if settle_fail > 0
+        echo "$&settle_fail measured bits never reached the settled level, so no slack is given"
+      else
+        echo "worst_ui = $&worst_ui"
+        echo "decision_settle_ps = $&decision_settle_ps"
+        echo "select_settle_ps = $&select_settle_ps"
+        echo "settle_ps = $&settle_ps"
+        echo "close_ps = $&close_ps"
+        echo "setup_ps = $&setup_ps"
+        echo "slack_ps = $&slack_ps"
+      end
     end
   end
 end
