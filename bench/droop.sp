@@ -1,7 +1,7 @@
 Slicer clock-to-Q under a latch-supply droop from the neighbour's current step
 .include spice/dfe_half.spice
 .include bench/parts/package.spice
-.param T=666.667p UI=333.333p t0=0.4n tedge=40p gap=25p
+.param T=666.667p UI=333.333p t0=0.2n tedge=40p gap=25p
 .param vcm=1.45 vin=0.01 ecode=16 ocode=16
 .param istep=30m tstep=1n discharge=1
 .options noinit
@@ -64,9 +64,18 @@ xc2co qop qon dato vdd 0 vbn cml2cmos
 
 .control
 let per = 666.667e-12
-let tfirst = 0.4e-9
-let ts0 = 1.0e-9
 let npos = 6
+
+* RUN START AND SAVED NETS
+* Every source holds its first value until the first TG edge (t0 - tedge/2) or, with a 10 mV input,
+* until the input's first edge a quarter period before t0. The circuit rests at its operating point until
+* then, so t0 only shifts the run: the trim runs start at 50 ps and the runs under test at 0.2 ns.
+* Only the probed nets are saved, because every control line walks all stored vectors.
+let tquiet = 50e-12
+let tactive = 0.2e-9
+set probes = ( vddl xeven.ckp xeven.ckn xeven.ap xeven.an xodd.ckp xodd.ckn xodd.ap xodd.an )
+let tfirst = tactive
+let ts0 = tfirst + 0.6e-9
 let tstop = ts0 + per + 2.4e-9
 let nedge = floor((tstop - tfirst - per/2 - 350e-12)/per) + 1
 let nruns = npos + 1
@@ -82,10 +91,12 @@ let ok = vector(nruns*nrow)*0
 * samples undecided.
 alterparam vin = 0
 alterparam istep = 0
+let tcold = tquiet
+alterparam t0 = $&tcold
 let ecal = 0
 let ocal = 0
 let bitval = 16
-let tcal = tfirst + 3*per + per/2 + 300e-12
+let tcal = tcold + 3*per + per/2 + 300e-12
 while bitval > 0.5
   setplot const
   let etrial = ecal + bitval
@@ -93,6 +104,7 @@ while bitval > 0.5
   alterparam ecode = $&etrial
   alterparam ocode = $&otrial
   reset
+  save $probes
   tran 10p $&tcal
   let de = v(xeven.ap) - v(xeven.an)
   let dodd = v(xodd.ap) - v(xodd.an)
@@ -100,7 +112,7 @@ while bitval > 0.5
   let oones = 0
   let k = 1
   while k < 4
-    let te_k = tfirst + k*per + 280e-12
+    let te_k = tcold + k*per + 280e-12
     let to_k = te_k + per/2
     meas tran dek find de at=$&te_k
     meas tran dok find dodd at=$&to_k
@@ -124,6 +136,7 @@ setplot const
 alterparam ecode = $&ecal
 alterparam ocode = $&ocal
 alterparam vin = 0.01
+alterparam t0 = $&tfirst
 echo "trim_even_code = $&ecal"
 echo "trim_odd_code = $&ocal"
 
@@ -141,6 +154,7 @@ while run < nruns
   alterparam istep = $&amp
   alterparam tstep = $&ts
   reset
+  save $probes
 
   * without the discharge pair, for comparison only
   if @vdischarge[dc] < 0.5
