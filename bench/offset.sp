@@ -2,7 +2,7 @@ Slicer offset after calibration through the CTLE calibration pair, measured thro
 .include spice/dfe_half.spice
 .include bench/parts/transmitter.spice
 .include bench/parts/rx_pad.spice
-.param T=666.667p UI=333.333p tfirst=1.2n tedge=40p gap=25p
+.param T=666.667p UI=333.333p tfirst=50p tedge=40p gap=25p
 .param calon=1 trim=16
 
 * SUPPLIES AND BIAS
@@ -35,6 +35,8 @@ XMcaln calb cal 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 
 * TG CLOCKS
 * tge falls centred on tfirst + 2k UI and tgo on tfirst + (2k+1) UI, and each rises gap after the other has fallen
+* Nothing moves before the first TG edge, so each run rests at its operating point until then and
+* tfirst only shifts it.
 Vtge tges 0 PULSE({vdd} 0 {tfirst-tedge/2} {tedge} {tedge} {UI+gap} {T})
 Vtgeb tgebs 0 PULSE(0 {vdd} {tfirst-tedge/2} {tedge} {tedge} {UI+gap} {T})
 Vtgo tgos 0 PULSE({vdd} 0 {tfirst+UI-tedge/2} {tedge} {tedge} {UI+gap} {T})
@@ -90,7 +92,7 @@ Cest_gb gb vss 2f ; wire estimate
 
 .control
 let per = 666.667e-12
-let tfirst = 1.2e-9
+let tfirst = 50e-12
 let tdecide = 300e-12
 let nskip = 1
 let ndec = 3
