@@ -1,26 +1,56 @@
-clock path: bench clock through two clkbufs and clk2cmos onto the TG and deserialiser clock loads
+clock path: quadrature bench clock through the I and Q clkbufs, the pi at every code and clk2cmos onto the TG and deserialiser clock loads
+.include bench/parts/quad_clock.spice
 
-.param tper=666.7p tedge=40p
+.param tper=666.6667p nset=12 vcm=1.55
+.csparam tper={tper} nset={nset}
 
 * SUPPLIES AND BIAS
 * vbn comes from a bench diode, the bias block's unit device, fed with the 50 uA reference.
 Vdd vdd 0 {vdd}
 Vbuf vdd_buf 0 {vdd}
+Vpi vdd_pi 0 {vdd}
 Vc2c vdd_c2c 0 {vdd}
 Vss vss 0 0
 Iref vdd vbn 50u
 XMref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BENCH CLOCK
-Vckp ckp_src vss PULSE(1.35 1.75 0 {tedge} {tedge} {tper/2-tedge} {tper})
-Vckn ckn_src vss PULSE(1.75 1.35 0 {tedge} {tedge} {tper/2-tedge} {tper})
-Rckp ckp_src ckinp 50
-Rckn ckn_src ckinn 50
+Xclock ckip ckin ckqp ckqn quad_clock phase=0
 
 * CLOCK PATH
-Xbuf1 ckinp ckinn c1p c1n vdd_buf vss vbn clkbuf
-Xbuf2 c1p c1n c2p c2n vdd_buf vss vbn clkbuf
-Xc2c c2p c2n tge tgeb tgo tgob dck dckb vdd_c2c vss vbn clk2cmos
+Xbufi ckip ckin cbip cbin vdd_buf vss vbn clkbuf
+Xbufq ckqp ckqn cbqp cbqn vdd_buf vss vbn clkbuf
+Xpi cbip cbin cbqp cbqn c6 c5 c4 c3 c2 c1 c0 pip pin vdd_pi vss vbn pi
+Xc2c pip pin tge tgeb tgo tgob dck dckb vdd_c2c vss vbn clk2cmos
+
+* PHASE CODE
+* After nset periods at code 0, a bench counter clocked by the pi output's own rising crossing steps the
+* code once a period, so at every corner and code the switch follows a rising crossing. A code's falling
+* crossing comes about half a period after its switch, and the rising crossing that ends it a period after.
+* clk2cmos's AC-coupled input lags a code held this briefly, so a close can read several ps off the
+* same code held still (3 to 7 ps at tt against codes held 16 periods).
+bsense sense vss V = v(pip) - v(pin)
+vrun runsrc vss PULSE(-1 1 {nset*tper-tper/2} 10p 10p 1 2)
+asense [sense runsrc] [tick run] crossing
+.model crossing adc_bridge(in_low=-0.02 in_high=0.02 rise_delay=1p fall_delay=1p)
+abit0 run tick NULL NULL b0 b0n toggle
+abit1 run b0n NULL NULL b1 b1n toggle
+abit2 run b1n NULL NULL b2 b2n toggle
+abit3 run b2n NULL NULL b3 b3n toggle
+abit4 run b3n NULL NULL b4 b4n toggle
+abit5 run b4n NULL NULL b5 b5n toggle
+abit6 run b5n NULL NULL b6 b6n toggle
+.model toggle d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+adrive [b6 b5 b4 b3 b2 b1 b0] [d6 d5 d4 d3 d2 d1 d0] driver
+.model driver dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=40p t_fall=40p)
+Rc6 d6 c6 50
+Rc5 d5 c5 50
+Rc4 d4 c4 50
+Rc3 d3 c3 50
+Rc2 d2 c2 50
+Rc1 d1 c1 50
+Rc0 d0 c0 50
+bcode code vss V = (64*v(d6) + 32*v(d5) + 16*v(d4) + 8*v(d3) + 4*v(d2) + 2*v(d1) + v(d0))/{vdd}
 
 * HALF LOADS
 * Six TGs (four slicer inputs, two retiming-latch inputs), the two slicer output equalizers of dfe_half on tgb,
@@ -53,15 +83,24 @@ Ithp pth vss 1.333u
 XMthn nth nth bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Ithn vhigh nth 0.667u
 
+* START-UP
+* clk2cmos is AC coupled, so the operating point holds the pi output at its common mode, found by a first
+* operating point, which starts the coupling near steady state; 12 periods then leave under 0.5 ps of
+* settling in the closes at tt. A max step of 3 ps moved no close by more than 0.05 ps against 2 ps and
+* saved 30% of the CPU (codes 0 to 23 at tt).
+.ic v(pip)={vcm} v(pin)={vcm}
+
 * MEASUREMENT
-* The clk2cmos input coupling settles within about 10 ns of the start, so 18 periods are skipped.
 .control
-set ncyc = 4
-let tper = 666.7e-12
-let tstart = 18*tper
-let tstop = tstart + $ncyc*tper + 0.5*tper
-tran 0.5p $&tstop 0 0.5p
-let vckd = v(ckinp) - v(ckinn)
+op
+let vcm = (v(pip) + v(pin))/2
+alterparam vcm = $&vcm
+reset
+
+let tstop = (nset + 130.5)*tper
+tran 1p $&tstop 0 3p
+let vckd = v(ckip) - v(ckin)
+let vpi = v(pip) - v(pin)
 
 meas tran vpth find v(pth) at=1n
 meas tran vnth find v(nth) at=1n
@@ -72,6 +111,9 @@ if vnth < vsup - 0.01
   let use_nmos = 1
 end
 
+* code 0 over the last four settling periods
+set ncyc = 4
+let tstart = (nset - 4)*tper
 let sum_delay_e = 0
 let sum_delay_o = 0
 let sum_dck = 0
@@ -131,9 +173,39 @@ while k < $ncyc
   let k = k + 1
 end
 
-let tend = tstart + $ncyc*tper
-meas tran i_buf avg i(Vbuf) from=$&tstart to=$&tend
-meas tran i_c2c avg i(Vc2c) from=$&tstart to=$&tend
+* every code
+* Code k's odd close is the first tgob rise after its falling crossing, and its even close the first
+* tgeb rise after the rising crossing that follows. Both are taken from the I clock's mid-edges,
+* counted from the period of code 0's close, so they rise through one period over the codes.
+let tsw = nset*tper - tper/2
+let t0 = tsw
+let code_errors = 0
+let k = 0
+while k < 128
+  meas tran x_fall when vpi=0 fall=1 from=$&t0
+  meas tran x_rise when vpi=0 rise=1 from=$&x_fall
+  meas tran held find v(code) at=$&x_fall
+  if abs(held - k) > 0.1
+    let code_errors = code_errors + 1
+  end
+  meas tran close_o when v(tgob)=$&vmid rise=1 from=$&x_fall
+  meas tran close_e when v(tgeb)=$&vmid rise=1 from=$&x_rise
+  if k eq 0
+    let first = floor((close_e - 20e-12)/tper)
+  end
+  let edge = 20e-12 + (first + k)*tper
+  let close_e_ps = 1e12*(close_e - edge)
+  let close_o_ps = 1e12*(close_o - edge + tper/2)
+  echo "close_e_$&k = $&close_e_ps"
+  echo "close_o_$&k = $&close_o_ps"
+  let t0 = x_rise
+  let k = k + 1
+end
+let tend = t0
+
+meas tran i_buf avg i(Vbuf) from=$&tsw to=$&tend
+meas tran i_pi avg i(Vpi) from=$&tsw to=$&tend
+meas tran i_c2c avg i(Vc2c) from=$&tsw to=$&tend
 
 let delay_ps = 1e12*sum_delay_e/$ncyc
 let delay_o_ps = 1e12*sum_delay_o/$ncyc
@@ -145,8 +217,9 @@ let skew_o_ps = 1e12*max_skew_o
 let skew_ps = max(skew_e_ps, skew_o_ps)
 let dck_ps = 1e12*sum_dck/$ncyc
 let power_clkbuf_mw = -1e3*i_buf*vsup
+let power_pi_mw = -1e3*i_pi*vsup
 let power_clk2cmos_mw = -1e3*i_c2c*vsup
-let power_mw = power_clkbuf_mw + power_clk2cmos_mw
+let power_mw = power_clkbuf_mw + power_pi_mw + power_clk2cmos_mw
 let vth_tgp_mv = 1e3*vpth
 let vth_tgn_mv = 1e3*vnth
 echo "delay_ps = $&delay_ps"
@@ -158,11 +231,14 @@ echo "skew_ps = $&skew_ps"
 echo "skew_e_ps = $&skew_e_ps"
 echo "skew_o_ps = $&skew_o_ps"
 echo "dck_ps = $&dck_ps"
+echo "code_errors = $&code_errors"
 echo "power_mw = $&power_mw"
 echo "power_clkbuf_mw = $&power_clkbuf_mw"
+echo "power_pi_mw = $&power_pi_mw"
 echo "power_clk2cmos_mw = $&power_clk2cmos_mw"
 echo "vth_tgp_mv = $&vth_tgp_mv"
 echo "vth_tgn_mv = $&vth_tgn_mv"
+rusage time
 .endc
 
 .end

@@ -8,6 +8,7 @@ import subprocess
 import sys
 import time as clock
 import tomllib
+from dataclasses import asdict
 from pathlib import Path
 
 import numpy as np
@@ -19,11 +20,11 @@ import measure  # noqa: E402
 import prbs  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from model import blocks, build, eye  # noqa: E402
-from model.frontend import SHIFT_ZERO, FrontEnd, FrontEndError  # noqa: E402
+from model.frontend import HALVES, PHASE_FIELDS, SHIFT_ZERO, FrontEnd, FrontEndError  # noqa: E402
 
 UI = prbs.UI
 PERIOD = 2 * UI
-IDLE = 3e-9                  # zero differential after the operating point
+IDLE = build.DATA_START      # zero differential after the operating point
 BITS = 250
 SEED = 0x7F
 TRAINING_SEED = 1
@@ -33,19 +34,21 @@ PAD_MEMORY = 40              # bits of channel tail fitted out of the pad mean
 MAX_STEP = "10p"             # against 5 ps, moves the slicer input by 2.2 mV at most and saves a third of the CPU
 
 CONFIG = "signoff/lane.toml"
-BLOCK_DECKS = list(build.NEEDED)  # the decks whose figures the model reads
+MODEL_DECKS = list(build.NEEDED)        # the decks whose figures the model reads
+LANE_DECKS = list(build.FRONT_NEEDED)   # those that training and the comparison need
 HIERARCHY = ["spice/dfe_half.spice", "spice/deser.spice", "spice/rx_lane.spice"]
 STAND_IN = "tests/stand_ins/rx_lane_behavioural.spice"
 PARTS = ["bench/parts/transmitter.spice", "bench/parts/rx_pad.spice", "bench/parts/package.spice",
-         "bench/parts/bench_clock.spice"]
+         "bench/parts/quad_clock.spice"]
 CHANNEL = "build/channel/channel.spice"
 TRAINING = "tb/train.py"
 
 # Each deck runs as signoff runs a deck bench: one thread, HSPICE-compatible parameters.
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
-CODE_BUSES = ["trim_ea", "trim_eb", "trim_oa", "trim_ob", "h1_e", "h1_o", "shift"]
-CODE_PORT = re.compile(r"(trim_ea|trim_eb|trim_oa|trim_ob|h1_e|h1_o|shift)(\d)$")
+CODE_BUSES = ["trim_ea", "trim_eb", "trim_oa", "trim_ob", "h1_e", "h1_o", "shift", "ph"]
+CODE_PORT = re.compile(r"(trim_ea|trim_eb|trim_oa|trim_ob|h1_e|h1_o|shift|ph)(\d)$")
+SUPPLY_NETS = ("vdd", "vddl")
 HELD_LOW = ["cal", "force_en_e", "force_val_e", "force_en_o", "force_val_o"]
 
 
@@ -81,6 +84,7 @@ def settings(args):
                                                  if not subcircuits(ROOT / name) <= held]
         config["netlist"] = Path(netlist)
     config["header"] = Path(header)
+    config["rx_lane"] = cells[1] if args.stand_in else ROOT / HIERARCHY[-1]
     config["lane_includes"] = cells + [ROOT / name for name in PARTS + [CHANNEL]]
     needed = config["lane_includes"] if args.bench == "lane" else cells
     for path in needed:
@@ -165,11 +169,11 @@ def run_decks(folder, decks, jobs):
     return logs
 
 
-def run_block_decks(config):
-    """Every block deck at the corner; a deck whose log shows an error or an unexpected failed measure fails."""
+def run_block_decks(config, names):
+    """Block decks at the corner; a deck whose log shows an error or an unexpected failed measure fails."""
     entries = bench_entries()
-    logs = run_decks(config["decks"], [block_deck(config, name) for name in BLOCK_DECKS], config["jobs"])
-    for name in BLOCK_DECKS:
+    logs = run_decks(config["decks"], [block_deck(config, name) for name in names], config["jobs"])
+    for name in names:
         may_fail = entries.get(f"bench/{name}.sp", {}).get("may_fail", [])
         try:
             measure.deck_figures(logs[name], may_fail)
@@ -178,26 +182,60 @@ def run_block_decks(config):
 
 
 # MODEL
-def corner_model(config):
+def corner_model(config, jitter=True):
     try:
-        figures = blocks.read_deck_figures(config["decks"], build.NEEDED)
-        return build.build_model(config["corner"], config["decks"] / "ctle_response.txt", figures)
+        needed = build.NEEDED if jitter else build.FRONT_NEEDED
+        figures = blocks.read_deck_figures(config["decks"], needed)
+        return build.build_model(config["corner"], config["decks"] / "ctle_response.txt", figures, jitter=jitter)
     except ValueError as error:
         raise MeasureError(f"model: {error}") from None
 
 
-def slicer_names(levels, index):
+def slicer_names(levels, index, even_first=True):
     """Slicer that decides each bit: its half by the bit's parity, A after a one and B after a zero."""
-    return [("e" if n % 2 == 0 else "o") + ("a" if levels[n - 1] > 0 else "b") for n in index]
+    return [("e" if (n % 2 == 0) == even_first else "o") + ("a" if levels[n - 1] > 0 else "b") for n in index]
 
 
-def thresholds_mv(front, codes, levels, index):
+def thresholds_mv(front, codes, levels, index, even_first=True):
     return np.array([front.threshold_mv(slicer, codes[f"trim_{slicer}"], codes[f"h1_{slicer[0]}"], codes["shift"])
-                     for slicer in slicer_names(levels, index)])
+                     for slicer in slicer_names(levels, index, even_first)])
 
 
-def model_margin_mv(front, codes, levels, index):
-    return eye.sampling_margin_mv(front, levels, index, codes, even_first=True)
+def model_margin_mv(front, codes, levels, index, even_first=True):
+    return eye.sampling_margin_mv(front, levels, index, codes, even_first=even_first)
+
+
+# PHASE CODE
+def symbol_offset(cursors, main_index):
+    """Whole UI by which a code's instant lies past the main cursor: the largest of the even cursors sits
+    that many places before main_index."""
+    return main_index - int(np.argmax(cursors))
+
+
+def moved_cursors(cursors, offset):
+    """Cursors of an instant offset UI earlier, so that the main cursor returns to its place."""
+    moved = np.zeros(len(cursors))
+    if offset >= 0:
+        moved[offset:] = cursors[:len(cursors) - offset]
+    else:
+        moved[:offset] = cursors[-offset:]
+    return [float(value) for value in moved]
+
+
+def code_plan(plan):
+    """Instants and cursors of the lane's phase code, moved by whole UI to the symbol each half decides.
+
+    A code whose even instant lies an odd number of UI past the main cursor gives the even half the odd
+    bits, so even_first is False there.
+    """
+    front, cursors = plan["front"], plan["cursors"]
+    offset = symbol_offset(cursors["even"], front.main_index)
+    record = {**asdict(front), "cursors_mv": {half: moved_cursors(cursors[half], offset) for half in HALVES}}
+    for name in PHASE_FIELDS:
+        record.pop(name)
+    even, odd = plan["instants"]
+    return {"front": FrontEnd.from_dict(record), "centre": even - offset * UI, "skew": odd - even,
+            "even_first": offset % 2 == 0, "offset": offset}
 
 
 # TRAINING
@@ -243,6 +281,11 @@ def read_codes(path):
     codes["training_us"] = float(training_us)
     codes["cause"] = int(record.get("cause", 0))
     codes["shift"] = SHIFT_ZERO
+    # The phase step writes ph; a result without it leaves the code to the record's centre.
+    ph = record.get("ph")
+    if ph is not None and (not isinstance(ph, int) or isinstance(ph, bool) or not 0 <= ph < build.CODES):
+        raise MeasureError(f"training result {path}: ph is {ph!r}, not a code from 0 to {build.CODES - 1}")
+    codes["ph"] = ph
     return codes
 
 
@@ -271,10 +314,16 @@ def plot_trace(path, trace):
 
 # LANE DECK
 def lane_ports(path):
-    text = Path(path).read_text()
+    try:
+        return lane_ports_text(Path(path).read_text())
+    except BenchError as error:
+        raise BenchError(f"{path}: {error}") from None
+
+
+def lane_ports_text(text):
     found = re.search(r"^\s*\.subckt\s+rx_lane\s+(.*?)(?=^\s*[^+\s])", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
     if not found:
-        raise BenchError(f"{path}: no rx_lane subcircuit")
+        raise BenchError("no rx_lane subcircuit")
     return found.group(1).replace("+", " ").split()
 
 
@@ -295,8 +344,46 @@ def code_sources(ports, codes):
     return lines
 
 
-def lane_deck(config, title, levels, stop, phase, codes, probes, hold=0.0):
-    rx_lane = config["lane_includes"][1] if config["netlist"] is None else ROOT / HIERARCHY[-1]
+def metered(text):
+    """rx_lane with each block instance on its own supply nets, added as ports after the others.
+
+    Every vdd or vddl node of an instance line becomes vdd_BLOCK or vddl_BLOCK, BLOCK being the instance
+    name without its x; devices of the kit stay on the shared nets. Returns the text and a list of
+    (block, supply, net), in the order the added ports take.
+    """
+    found = re.search(r"^\s*\.subckt\s+rx_lane\b.*?^\s*\.ends\b[^\n]*", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not found:
+        raise BenchError("no rx_lane subcircuit to meter")
+    lines = []
+    for line in found.group(0).splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    meters = []
+    body = []
+    for line in lines[1:]:
+        words = line.split()
+        named = next((place for place, word in enumerate(words) if "=" in word), len(words))
+        if named > 2 and words[0][0] in "xX" and not words[named - 1].startswith("sky130_fd_pr__"):
+            block = words[0][1:].lower()
+            for place, word in enumerate(words[1:named - 1], 1):
+                if word.lower() in SUPPLY_NETS:
+                    net = f"{word.lower()}_{block}"
+                    words[place] = net
+                    if (block, word.lower(), net) not in meters:
+                        meters.append((block, word.lower(), net))
+            line = " ".join(words)
+        body.append(line)
+    if not meters:
+        raise BenchError("rx_lane has no block instance on vdd or vddl")
+    header = lines[0].split() + [net for _, _, net in meters]
+    wrapped = [" ".join(header[:8])] + ["+ " + " ".join(header[k:k + 12]) for k in range(8, len(header), 12)]
+    return text[:found.start()] + "\n".join(wrapped + body) + text[found.end():], meters
+
+
+def lane_deck(config, title, levels, stop, codes, probes, hold=0.0, meters=()):
+    rx_lane = config["rx_lane"]
     ports = lane_ports(rx_lane)
     nodes = ["0" if port == "vss" else port for port in ports]
     lines = [title]
@@ -309,8 +396,11 @@ def lane_deck(config, title, levels, stop, phase, codes, probes, hold=0.0):
         "xpackage board vddl package step=0",
         "iref 0 iref 50u",
         "",
+        "* BLOCK SUPPLIES",
+        *[f"vmeter_{block}_{supply} {net} {supply} 0" for block, supply, net in meters],
+        "",
         "* CLOCK AND DATA",
-        f"xclock ckinp ckinn bench_clock phase={phase * 1e12:.3f}p",
+        f"xclock ckip ckin ckqp ckqn quad_clock phase={build.BENCH_PHASE * 1e12:.3f}p",
         prbs.transmitter_sources(levels, IDLE, hold=hold),
         "xtx txsrcp txsrcn txp txn transmitter",
         "xchannel txp txn linep linen channel",
@@ -334,11 +424,6 @@ def lane_deck(config, title, levels, stop, phase, codes, probes, hold=0.0):
     return "\n".join(lines)
 
 
-def clock_phase(centre, delay):
-    """Bench clock delay that puts the even TG close centre after the launch of an even bit."""
-    return (IDLE + centre - delay - prbs.EDGE / 2) % PERIOD
-
-
 # STAGES
 class Stopwatch:
     def __init__(self):
@@ -356,12 +441,14 @@ class Stopwatch:
         self.mark = now
 
 
-def model_bench(config, args, watch):
-    """Block decks, model, training on the model and eye; its figures and what the lane stage needs."""
-    run_block_decks(config)
+def model_bench(config, args, watch, lane=False):
+    """Block decks, model, training on the model and, for the model bench, the eye; its figures and what
+    the lane stage needs. The lane bench runs only the decks of the front end, so its model has no
+    droop jitter and it prints no eye."""
+    run_block_decks(config, LANE_DECKS if lane else MODEL_DECKS)
     watch.lap("decks")
 
-    model = corner_model(config)
+    model = corner_model(config, jitter=not lane)
     front = model.front
     watch.lap("model")
     if args.frontend_out:
@@ -369,44 +456,52 @@ def model_bench(config, args, watch):
                                     "corner (make frontends), from the block decks, which hold the extracted "
                                     "dfe_half; do not edit")
         front.to_json(args.frontend_out)
-        return {"main_cursor_mv": front.cursors_mv["even"][front.main_index]}, None
+        return {"main_cursor_mv": front.cursors_mv["even"][front.main_index], "centre_code": front.centre_code}, None
 
     codes, trace = train(config, front)
     watch.lap("training")
+    from_record = codes["ph"] is None
+    if from_record:
+        codes["ph"] = front.centre_code
+    instant, skew = model.instant(codes["ph"])
 
-    result = build.analyse(model, codes)
-    eye.plot_bathtub(config["dir"] / "bathtub.png", result, f"model eye, {config['corner']}")
-    plot_trace(config["dir"] / "training.png", trace)
-    watch.lap("eye")
+    figures = {}
+    if not lane:
+        result = build.analyse(model, codes)
+        eye.plot_bathtub(config["dir"] / "bathtub.png", result, f"model eye, {config['corner']}")
+        plot_trace(config["dir"] / "training.png", trace)
+        figures.update(result.figures())
+        figures["phase_error_ps"] = (instant - result.centre) * 1e12
+        watch.lap("eye")
 
-    phase = model.clock_phase(IDLE)
-    if not model.even_first(IDLE, phase):
-        raise MeasureError("the model's clock phase gives the first bit to the odd half")
-    figures = {
-        **result.figures(),
+    figures.update({
         "training_us": codes["training_us"],
         "train_fail": codes["train_fail"],
         "train_done": codes["train_done"],
         "train_cause": codes["cause"],
         **{f"code_{name}": codes[name] for name in ["trim_ea", "trim_eb", "trim_oa", "trim_ob", "h1_e", "h1_o",
-                                                      "shift_e", "shift_o"]},
+                                                      "shift_e", "shift_o", "ph"]},
+        "ph_from_record": int(from_record),
+        "centre_code": front.centre_code,
         "sample_ps": model.sample * 1e12,
-        "phase_ps": phase * 1e12,
+        "code_sample_ps": instant * 1e12,
+        "code_skew_ps": skew * 1e12,
         "main_cursor_mv": front.cursors_mv["even"][front.main_index],
         "h1_mv": front.cursors_mv["even"][front.main_index + 1],
-    }
-    plan = {"front": front, "codes": codes, "phase": phase, "centre": model.sample}
+    })
+    plan = {"front": front, "codes": codes, "cursors": front.cursors_at(codes["ph"]),
+            "instants": (front.code_sample_ps["even"][codes["ph"]] * 1e-12,
+                         front.code_sample_ps["odd"][codes["ph"]] * 1e-12)}
     return figures, plan
 
 
 def stand_in_plan(path):
-    """Front end, codes and clock timing of a development case, for the lane stage alone."""
+    """Front end, codes, and the cursors and instants at the case's phase code, for the lane stage alone."""
     record = json.loads(Path(path).read_text())
     front = FrontEnd.from_dict(record["frontend"])
     codes = dict(record["codes"], shift=SHIFT_ZERO)
-    centre = record["centre_ps"] * 1e-12
-    return {"front": front, "codes": codes, "phase": clock_phase(centre, record["delay_ps"] * 1e-12),
-            "centre": centre}
+    return {"front": front, "codes": codes, "cursors": front.cursors_mv,
+            "instants": (record["sample_ps"]["even"] * 1e-12, record["sample_ps"]["odd"] * 1e-12)}
 
 
 def lane_bench(config, args, plan):
@@ -414,21 +509,37 @@ def lane_bench(config, args, plan):
     bits = prbs.prbs7(args.bits, SEED)
     levels = prbs.symbols(bits)
     stop = IDLE + args.bits * UI
+    timing = code_plan(plan)
+    folder = config["dir"] / "lane"
+    folder.mkdir(exist_ok=True)
+
+    # one supply net a block
+    text, meters = metered(config["rx_lane"].read_text())
+    copy = folder / "rx_lane_metered.spice"
+    copy.write_text(f"* generated by bench/lane.py from {config['rx_lane']}, each block on its own supply nets\n"
+                    + text)
+    if config["rx_lane"] not in config["lane_includes"]:
+        raise BenchError(f"{config['rx_lane']} is not among the lane's includes, so it cannot be metered")
+    lane_config = dict(config, rx_lane=copy,
+                       lane_includes=[copy if path == config["rx_lane"] else path for path in config["lane_includes"]])
+
     probes = {"slp": "v(xrx.slp)", "sln": "v(xrx.sln)", "padp": "v(padp)", "padn": "v(padn)",
               "tgeb": "v(xrx.tgeb)", "tgob": "v(xrx.tgob)", "clk187": "v(clk187)", "isupply": "i(vsupply)",
               "ilatch": "i(vlatch)"}
     probes.update({f"dout{k}": f"v(dout{k})" for k in range(measure.WORD_BITS)})
+    probes.update({f"i_{block}_{supply}": f"i(vmeter_{block}_{supply})" for block, supply, _ in meters})
     hold = 1.0 if args.charged_start else 0.0
-    deck = lane_deck(config, "lane", levels, stop, plan["phase"], plan["codes"], probes, hold)
-    log = run_decks(config["dir"] / "lane", [("lane", deck)], 1)["lane"]
+    deck = lane_deck(lane_config, "lane", levels, stop, plan["codes"], probes, hold, meters)
+    log = run_decks(folder, [("lane", deck)], 1)["lane"]
     try:
         measure.check_log(log)
     except MeasureError as error:
         raise MeasureError(f"lane: {error}") from None
-    table = measure.read_table(config["dir"] / "lane" / "lane.txt", list(probes))
+    table = measure.read_table(folder / "lane.txt", list(probes))
 
     # bits
-    first_sample = IDLE + plan["centre"] + measure.WORD_BITS * UI
+    origin = IDLE + timing["centre"]
+    first_sample = origin + measure.WORD_BITS * UI
     edges, words = measure.sample_words(table, vdd, after=first_sample)
     result = measure.compare(words, bits)
     kept_edges = edges[result["first_word"]:]
@@ -436,10 +547,12 @@ def lane_bench(config, args, plan):
     span_stop = kept_edges[-1]
     compared = np.arange(result["offset"], result["offset"] + result["bits"])
 
-    # energy and pad offset
+    # energy, power by block and pad offset
     supply = np.full_like(table["time"], vdd)
     energy = measure.energy_pj_per_bit(table["time"], [(supply, table["isupply"]), (supply, table["ilatch"])],
                                        span_start, span_stop, UI)
+    power = {(block, kind): measure.power_mw(table["time"], supply, table[f"i_{block}_{kind}"], span_start, span_stop)
+             for block, kind, _ in meters}
     pad = table["padp"] - table["padn"]
     pad_delay = measure.pad_delay(table["time"], pad, levels, IDLE, UI)
     centres = IDLE + (compared + 0.5) * UI + pad_delay
@@ -447,19 +560,19 @@ def lane_bench(config, args, plan):
     pad_mean = measure.pad_mean_mv(table["time"], pad, centres, history, UI)
 
     # sampling margin over the compared bits
-    origin = IDLE + plan["centre"]
-    instants, _ = measure.tg_closes(table["time"], table["tgeb"], table["tgob"], vdd, origin, UI, compared)
-    front, codes = plan["front"], plan["codes"]
-    thresholds = thresholds_mv(front, codes, levels, compared)
+    even_first = timing["even_first"]
+    instants, _ = measure.tg_closes(table["time"], table["tgeb"], table["tgob"], vdd, origin, UI, compared,
+                                    even_first)
+    front, codes = timing["front"], plan["codes"]
+    thresholds = thresholds_mv(front, codes, levels, compared, even_first)
     transistor = measure.sampling_margin_mv(table["time"], table["slp"] - table["sln"], instants, levels[compared],
                                             thresholds * 1e-3)
-    model = model_margin_mv(front, codes, levels, compared)
+    model = model_margin_mv(front, codes, levels, compared, even_first)
     sampling_error = np.mean(instants - (origin + compared * UI))
 
     if args.eye:
         window = (table["time"] >= span_start) & (table["time"] <= span_stop)
-        traces = measure.fold(table["time"][window], (table["slp"] - table["sln"])[window], PERIOD,
-                              plan["phase"])
+        traces = measure.fold(table["time"][window], (table["slp"] - table["sln"])[window], PERIOD, origin - UI / 2)
         measure.plot_eye(args.eye, traces, PERIOD, f"slicer input, {config['corner'] or 'stand-in'}")
 
     figures = {
@@ -471,6 +584,9 @@ def lane_bench(config, args, plan):
         "model_margin_mv": model,
         "sampling_error_ps": sampling_error * 1e12,
         "pad_delay_ps": pad_delay * 1e12,
+        "ph": codes["ph"],
+        "ph_offset_ui": timing["offset"],
+        **power_figures(power, energy),
     }
     # A lane that decided a bit wrong has no margin to compare, so the agreement figure is left out and its row fails.
     if transistor > 0:
@@ -484,13 +600,29 @@ def lane_bench(config, args, plan):
     return figures, ok
 
 
+def power_figures(power, energy):
+    """power_BLOCK_mw for each block (a block on both supplies also gets one a supply), what no meter saw
+    as power_rest_mw, and the total from the energy per bit."""
+    total = energy * 1e-12 / UI * 1e3
+    figures = {}
+    for block in dict.fromkeys(block for block, _ in power):
+        kinds = [kind for name, kind in power if name == block]
+        figures[f"power_{block}_mw"] = sum(power[block, kind] for kind in kinds)
+        if len(kinds) > 1:
+            figures.update({f"power_{block}_{kind}_mw": power[block, kind] for kind in kinds})
+    figures["power_rest_mw"] = total - sum(power.values())
+    figures["power_total_mw"] = total
+    return figures
+
+
 # MAIN
 def main():
     parser = argparse.ArgumentParser(
-        description="Model bench (block decks, model, training on the model, eye) and lane bench (the same, "
-                    "then the whole transistor lane on the trained codes) at one corner.",
+        description="Model bench (block decks, model, training on the model, eye) and lane bench (the front "
+                    "end's decks, model and training, then the whole transistor lane on the trained codes) at "
+                    "one corner.",
         epilog="Development only: --stand-in --plan runs the lane stage alone on the behavioural receiver of "
-               "tests/stand_ins with the front end, codes and clock timing of a case file, and --bits and "
+               "tests/stand_ins with the front end, codes and sampling instants of a case file, and --bits and "
                "--charged-start change the pattern; sign-off runs use none.")
     parser.add_argument("bench", choices=["model", "lane"])
     parser.add_argument("--eye", help="lane: write the slicer input eye over 2 UI to this PNG")
@@ -498,7 +630,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=1, help="block decks run at a time")
     parser.add_argument("--dir", help="run folder when SIGNOFF_DIR is not set")
     parser.add_argument("--stand-in", action="store_true", help="behavioural receiver (development)")
-    parser.add_argument("--plan", help="front end, codes and clock timing for --stand-in (development)")
+    parser.add_argument("--plan", help="front end, codes and sampling instants for --stand-in (development)")
     parser.add_argument("--bits", type=int, default=BITS, help="pattern length (development)")
     parser.add_argument("--charged-start", action="store_true",
                         help="hold a 1 through the operating point, so the coupling starts charged (development)")
@@ -516,7 +648,7 @@ def main():
         if args.stand_in:
             figures, plan = {}, stand_in_plan(args.plan)
         else:
-            figures, plan = model_bench(config, args, watch)
+            figures, plan = model_bench(config, args, watch, lane=args.bench == "lane")
         ok = True
         if args.bench == "lane":
             if plan["codes"]["train_fail"] or not plan["codes"]["train_done"]:

@@ -189,16 +189,23 @@ def compare(words, sent, tail_words=8, skip_words=1):
 # ENERGY
 def energy_pj_per_bit(time, supplies, start, stop, ui):
     """Energy per bit from (volts, amps into the supply's + node) pairs between start and stop."""
+    power = sum(mean_power(time, volts, amps, start, stop) for volts, amps in supplies)
+    return power * ui * 1e12
+
+
+def power_mw(time, volts, amps, start, stop):
+    """Mean power in mW of one (volts, amps into the supply's + node) pair between start and stop."""
+    return mean_power(time, volts, amps, start, stop) * 1e3
+
+
+def mean_power(time, volts, amps, start, stop):
     if not stop > start:
         raise MeasureError("empty energy span")
     if start < time[0] or stop > time[-1]:
         raise MeasureError("energy span outside the waveform")
     grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
-    power = np.zeros_like(grid)
-    for volts, amps in supplies:
-        power -= np.interp(grid, time, volts) * np.interp(grid, time, amps)
-    energy = np.trapezoid(power, grid)
-    return energy / ((stop - start) / ui) * 1e12
+    power = -np.interp(grid, time, volts) * np.interp(grid, time, amps)
+    return np.trapezoid(power, grid) / (stop - start)
 
 
 # PAD OFFSET
@@ -251,11 +258,11 @@ def pad_delay(time, pad, levels, start, ui, longest=8e-9, step=1e-12):
 
 
 # SAMPLING MARGIN
-def tg_closes(time, even_close, odd_close, vdd, origin, ui, bits):
+def tg_closes(time, even_close, odd_close, vdd, origin, ui, bits, even_first=True):
     """TG close instants (each half's PMOS gate rising through vdd/2) of the given bits, and each close's half.
 
     Bit n is taken by the close nearest its nominal sampling instant origin + n UI. Every bit must have
-    exactly one close, and even bits an even close.
+    exactly one close, and even bits an even close (odd bits when even_first is False).
     """
     bits = np.asarray(bits, dtype=int)
     if not len(bits) or np.any(np.diff(bits) != 1):
@@ -273,7 +280,7 @@ def tg_closes(time, even_close, odd_close, vdd, origin, ui, bits):
     index = np.rint((instants - origin) / ui).astype(int)
     if not np.array_equal(index, bits):
         raise MeasureError(f"{len(instants)} TG closes for {len(bits)} bits, or a bit with two closes")
-    if np.any(index % 2 != halves):
+    if np.any((index + (0 if even_first else 1)) % 2 != halves):
         raise MeasureError("a TG close takes a bit of the other half, so the clock phase is off by a UI")
     return instants, halves
 

@@ -1,6 +1,7 @@
 tg gap: one TG of each half on the real clock path, even half holding a DC level while the odd half opens
+.include bench/parts/quad_clock.spice
 
-.param tper=666.7p tedge=40p
+.param tper=666.6667p tedge=40p vcm=1.55
 
 * SUPPLY AND BIAS
 * vbn comes from a bench diode, the bias block's unit device, fed with the 50 uA reference.
@@ -10,15 +11,14 @@ Iref vdd vbn 50u
 XMref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * BENCH CLOCK
-Vckp ckp_src vss PULSE(1.35 1.75 0 {tedge} {tedge} {tper/2-tedge} {tper})
-Vckn ckn_src vss PULSE(1.75 1.35 0 {tedge} {tedge} {tper/2-tedge} {tper})
-Rckp ckp_src ckinp 50
-Rckn ckn_src ckinn 50
+Xclock ckip ckin ckqp ckqn quad_clock phase=0
 
 * CLOCK PATH
-Xbuf1 ckinp ckinn c1p c1n vdd vss vbn clkbuf
-Xbuf2 c1p c1n c2p c2n vdd vss vbn clkbuf
-Xc2c c2p c2n tge tgeb tgo tgob dck dckb vdd vss vbn clk2cmos
+* The pi sits at code 0, which takes the I clock; the gap does not depend on the code.
+Xbufi ckip ckin cbip cbin vdd vss vbn clkbuf
+Xbufq ckqp ckqn cbqp cbqn vdd vss vbn clkbuf
+Xpi cbip cbin cbqp cbqn 0 0 0 0 0 0 0 pip pin vdd vss vbn pi
+Xc2c pip pin tge tgeb tgo tgob dck dckb vdd vss vbn clk2cmos
 Cdck dck vss 60f
 Cdckb dckb vss 60f
 
@@ -65,15 +65,25 @@ Ithp pth vss 1.333u
 XMthn nth nth bot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Ithn vhigh nth 0.667u
 
+* START-UP
+* The operating point holds the pi output at its common mode, so the AC-coupled clk2cmos input starts
+* charged as in steady state.
+.ic v(pip)={vcm} v(pin)={vcm}
+
 * MEASUREMENT
 .control
+op
+let vcm = (v(pip) + v(pin))/2
+alterparam vcm = $&vcm
+reset
+
 set ncyc = 4
-let tper = 666.7e-12
-let tstart = 18*tper
-let tend = tstart + $ncyc*tper
-let tstop = tend + tper
+let tstop = (8 + $ncyc + 1)*666.6667e-12
 tran 0.5p $&tstop 0 0.5p
-let vckd = v(ckinp) - v(ckinn)
+let tper = 666.6667e-12
+let tstart = 8*tper
+let tend = tstart + $ncyc*tper
+let vckd = v(ckip) - v(ckin)
 
 meas tran vpth find v(pth) at=1n
 meas tran vnth find v(nth) at=1n

@@ -1,9 +1,10 @@
-.subckt rx_lane padp padn ckinp ckinn iref
+.subckt rx_lane padp padn ckip ckin ckqp ckqn iref
 + trim_ea4 trim_ea3 trim_ea2 trim_ea1 trim_ea0 trim_eb4 trim_eb3 trim_eb2 trim_eb1 trim_eb0
 + trim_oa4 trim_oa3 trim_oa2 trim_oa1 trim_oa0 trim_ob4 trim_ob3 trim_ob2 trim_ob1 trim_ob0
 + h1_e4 h1_e3 h1_e2 h1_e1 h1_e0 h1_o4 h1_o3 h1_o2 h1_o1 h1_o0
 + cal force_en_e force_val_e force_en_o force_val_o
 + shift6 shift5 shift4 shift3 shift2 shift1 shift0
++ ph6 ph5 ph4 ph3 ph2 ph1 ph0
 + dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + clk187 clk94 vdd vddl vss
 
@@ -18,9 +19,10 @@ XMcalp calb cal vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMcaln calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
 
 * CLOCK PATH
-xclkbuf1 ckinp ckinn ck1p ck1n vdd vss vbn clkbuf
-xclkbuf2 ck1p ck1n ck2p ck2n vdd vss vbn clkbuf
-xclk2cmos ck2p ck2n tge tgeb tgo tgob dck dckb vdd vss vbn clk2cmos
+xclkbufi ckip ckin cbip cbin vdd vss vbn clkbuf
+xclkbufq ckqp ckqn cbqp cbqn vdd vss vbn clkbuf
+xpi cbip cbin cbqp cbqn ph6 ph5 ph4 ph3 ph2 ph1 ph0 pip pin vdd vss vbn pi
+xclk2cmos pip pin tge tgeb tgo tgob dck dckb vdd vss vbn clk2cmos
 
 * DFE HALVES
 xeven slp sln tge tgeb tgo tgob qop qon qep qen

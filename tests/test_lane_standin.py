@@ -49,11 +49,45 @@ def test_stand_in_lane_has_no_errors(tmp_path):
     assert figures["energy_pj_per_bit"] == pytest.approx(70.89e-3 / 3e9 * 1e12, rel=0.01)
     assert figures["pad_delay_ps"] == pytest.approx(4150, abs=20)
     assert abs(figures["sampling_error_ps"]) < 2
+    assert figures["ph"] == 103 and figures["ph_offset_ui"] == 0
     assert 150 < figures["margin_mv"] < 175
     assert figures["margin_error_pct"] == pytest.approx(
         100 * abs(figures["model_margin_mv"] - figures["margin_mv"]) / figures["margin_mv"], rel=1e-3)
     assert figures["margin_error_pct"] < 10
     assert 1000 < (tmp_path / "eye.png").stat().st_size < 100_000
+
+
+def test_stand_in_power_by_block(tmp_path):
+    # the stand-in loads: 270 ohm in the phase interpolator, 324 ohm on vddl in each half, 85.26 ohm at the top
+    run, figures = run_lane(tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert figures["power_pi_mw"] == pytest.approx(12.0, rel=0.01)
+    assert figures["power_even_vddl_mw"] == pytest.approx(10.0, rel=0.01)
+    assert figures["power_odd_mw"] == pytest.approx(10.0, rel=0.01)
+    assert abs(figures["power_even_vdd_mw"]) < 0.01 and abs(figures["power_deser_mw"]) < 0.01
+    assert figures["power_rest_mw"] == pytest.approx(38.0 + 0.89, rel=0.01)
+    blocks = sum(value for name, value in figures.items()
+                 if re.fullmatch(r"power_(pi|even|odd|deser)_mw", name))
+    assert blocks + figures["power_rest_mw"] == pytest.approx(figures["power_total_mw"], rel=1e-6)
+    assert figures["power_total_mw"] == pytest.approx(figures["energy_pj_per_bit"] * 3, rel=1e-6)
+
+
+def test_stand_in_lane_with_the_odd_bits_on_the_even_half(tmp_path):
+    # code 39 samples half a period before code 103, so the even half takes the bit before, one UI
+    # earlier; its cursors are those of code 103 one place later
+    plan = json.loads(PLAN.read_text())
+    plan["codes"]["ph"] = 39
+    for half in ("even", "odd"):
+        plan["frontend"]["cursors_mv"][half] = [0.0] + plan["frontend"]["cursors_mv"][half][:-1]
+        plan["sample_ps"][half] -= 1e12 * prbs.UI
+    moved = tmp_path / "moved.json"
+    moved.write_text(json.dumps(plan))
+    run, figures = run_lane(tmp_path, plan=moved)
+    assert run.returncode == 0, run.stderr
+    assert figures["errors"] == 0 and figures["bits_compared"] >= 127
+    assert figures["ph_offset_ui"] == -1
+    assert abs(figures["sampling_error_ps"]) < 2
+    assert figures["margin_error_pct"] < 10
 
 
 def test_charged_coupling_fails_the_lane(tmp_path):
@@ -86,20 +120,22 @@ def test_failed_training_stops_the_lane(tmp_path):
 # CODES
 def test_code_sources_drive_each_bit():
     ports = lane.lane_ports(ROOT / lane.STAND_IN)
-    codes = {"trim_ea": 22, "trim_eb": 16, "trim_oa": 1, "trim_ob": 31, "h1_e": 5, "h1_o": 0, "shift": 64}
+    codes = {"trim_ea": 22, "trim_eb": 16, "trim_oa": 1, "trim_ob": 31, "h1_e": 5, "h1_o": 0, "shift": 64, "ph": 100}
     lines = {line.split()[1]: line.split()[3] for line in lane.code_sources(ports, codes)}
     assert [lines[f"trim_ea{bit}"] for bit in range(4, -1, -1)] == ["{vdd}", "0", "{vdd}", "{vdd}", "0"]
     assert [lines[f"h1_e{bit}"] for bit in range(4, -1, -1)] == ["0", "0", "{vdd}", "0", "{vdd}"]
     assert [lines[f"shift{bit}"] for bit in range(6, -1, -1)] == ["{vdd}"] + ["0"] * 6
+    assert [lines[f"ph{bit}"] for bit in range(6, -1, -1)] == ["{vdd}", "{vdd}", "0", "0", "{vdd}", "0", "0"]
     assert lines["cal"] == lines["force_en_e"] == lines["force_val_o"] == "0"
-    assert len(lines) == 6 * 5 + 7 + 5
+    assert len(lines) == 6 * 5 + 7 + 7 + 5
 
 
-def test_code_wider_than_its_port_fails():
+@pytest.mark.parametrize("changes", [{"trim_ea": 32}, {"ph": 128}])
+def test_code_wider_than_its_port_fails(changes):
     ports = lane.lane_ports(ROOT / lane.STAND_IN)
-    codes = {"trim_ea": 32, "trim_eb": 16, "trim_oa": 16, "trim_ob": 16, "h1_e": 0, "h1_o": 0, "shift": 64}
+    codes = {"trim_ea": 16, "trim_eb": 16, "trim_oa": 16, "trim_ob": 16, "h1_e": 0, "h1_o": 0, "shift": 64, "ph": 3}
     with pytest.raises(lane.BenchError):
-        lane.code_sources(ports, codes)
+        lane.code_sources(ports, dict(codes, **changes))
 
 
 def codes_file(folder, **changes):
@@ -116,10 +152,13 @@ def test_trained_codes_are_read(tmp_path):
     codes = lane.read_codes(codes_file(tmp_path))
     assert codes["trim_eb"] == 17 and codes["h1_o"] == 5 and codes["shift"] == 64
     assert codes["training_us"] == 24.5 and codes["train_fail"] == 0
+    assert codes["ph"] is None
+    assert lane.read_codes(codes_file(tmp_path, ph=127))["ph"] == 127
 
 
 @pytest.mark.parametrize("changes", [{"trim_ea": 32}, {"h1_e": -1}, {"h1_o": 4.5}, {"train_fail": 2},
-                                     {"training_us": "long"}, {"training_us": 0}, {"shift_e": None}])
+                                     {"training_us": "long"}, {"training_us": 0}, {"shift_e": None},
+                                     {"ph": 128}, {"ph": -1}, {"ph": 6.0}, {"ph": True}])
 def test_garbled_codes_fail(tmp_path, changes):
     with pytest.raises(MeasureError):
         lane.read_codes(codes_file(tmp_path, **changes))
@@ -133,15 +172,31 @@ def test_missing_codes_fail(tmp_path):
         lane.read_codes(tmp_path / "codes.json")
 
 
-# CLOCK PHASE
-@pytest.mark.parametrize("centre, delay", [(4320e-12, 87.6e-12), (4100e-12, 700e-12), (3900e-12, 1400e-12)])
-def test_clock_phase_puts_the_even_close_on_the_centre(centre, delay):
-    phase = lane.clock_phase(centre, delay)
-    assert 0 <= phase < lane.PERIOD
-    close = phase + prbs.EDGE / 2 + delay
-    bits = (close - lane.IDLE - centre) / lane.UI
-    assert bits == pytest.approx(round(bits), abs=1e-6)
-    assert round(bits) % 2 == 0
+# PHASE CODE
+def test_symbol_offset_finds_the_main_cursor():
+    assert lane.symbol_offset([6.2, 190.6, 16.2, -12.1], 1) == 0
+    assert lane.symbol_offset([190.6, 16.2, -12.1, -4.1], 1) == 1
+    assert lane.symbol_offset([0.0, 6.2, 190.6, 16.2], 1) == -1
+
+
+@pytest.mark.parametrize("offset, moved", [(0, [1.0, 2.0, 3.0, 4.0]), (1, [0.0, 1.0, 2.0, 3.0]),
+                                           (-1, [2.0, 3.0, 4.0, 0.0]), (2, [0.0, 0.0, 1.0, 2.0])])
+def test_moved_cursors(offset, moved):
+    assert lane.moved_cursors([1.0, 2.0, 3.0, 4.0], offset) == moved
+
+
+def test_code_plan_moves_to_the_symbol_decided():
+    plan = lane.stand_in_plan(PLAN)
+    timing = lane.code_plan(plan)
+    assert timing["offset"] == 0 and timing["even_first"]
+    assert timing["centre"] == pytest.approx(4319.86e-12)
+    assert timing["skew"] == pytest.approx(-0.01e-12)
+    early = dict(plan, cursors={half: [190.6, 16.2, -12.1, -4.1, 0.0] for half in ("even", "odd")},
+                 instants=(4319.86e-12 + prbs.UI, 4319.85e-12 + prbs.UI))
+    timing = lane.code_plan(early)
+    assert timing["offset"] == 1 and not timing["even_first"]
+    assert timing["centre"] == pytest.approx(4319.86e-12)
+    assert timing["front"].cursors_mv["even"] == [0.0, 190.6, 16.2, -12.1, -4.1]
 
 
 def test_model_margin_of_known_cursors():
@@ -154,6 +209,51 @@ def test_model_margin_of_known_cursors():
     worst = cursors[1] - np.sum(np.abs(np.delete(cursors, [1, 2]))) - abs(cursors[2] - 16) - 1.0
     assert worst - 0.5 < margin < cursors[1]
     assert lane.model_margin_mv(front, codes, -levels, index) == pytest.approx(margin, abs=2)
+
+
+# SUPPLY METERS
+METERED = """.subckt top a b
+.ends top
+.subckt rx_lane in out vdd vddl vss
+xone in mid vdd vss vbn blocka
+xtwo mid out
++ vdd vddl vss vbn blockb
+xthree mid vss vdd blockc gain=2
+XMcal mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+rload vdd vss 1k
+.ends rx_lane
+"""
+
+
+def test_metered_lane_gives_each_block_its_supplies():
+    text, meters = lane.metered(METERED)
+    assert meters == [("one", "vdd", "vdd_one"), ("two", "vdd", "vdd_two"), ("two", "vddl", "vddl_two"),
+                      ("three", "vdd", "vdd_three")]
+    assert ".subckt top a b" in text
+    assert "xone in mid vdd_one vss vbn blocka" in text
+    assert "xtwo mid out vdd_two vddl_two vss vbn blockb" in text
+    assert "xthree mid vss vdd_three blockc gain=2" in text
+    assert "XMcal mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15" in text
+    assert "rload vdd vss 1k" in text
+    assert lane.lane_ports_text(text) == ["in", "out", "vdd", "vddl", "vss", "vdd_one", "vdd_two", "vddl_two",
+                                          "vdd_three"]
+
+
+def test_metered_lane_needs_rx_lane_and_a_block():
+    with pytest.raises(lane.BenchError):
+        lane.metered(".subckt other a\n.ends other\n")
+    with pytest.raises(lane.BenchError):
+        lane.metered(".subckt rx_lane a vdd\nr1 a vdd 1k\n.ends rx_lane\n")
+
+
+def test_power_figures_add_up():
+    power = {("pi", "vdd"): 4.0, ("even", "vdd"): 2.0, ("even", "vddl"): 8.0, ("deser", "vdd"): 1.5}
+    figures = lane.power_figures(power, 6.0)
+    assert figures["power_total_mw"] == pytest.approx(18.0)
+    assert figures["power_even_mw"] == pytest.approx(10.0)
+    assert figures["power_even_vddl_mw"] == pytest.approx(8.0)
+    assert "power_pi_vdd_mw" not in figures
+    assert figures["power_rest_mw"] == pytest.approx(18.0 - 15.5)
 
 
 # BLOCK DECKS

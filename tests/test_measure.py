@@ -137,6 +137,21 @@ def test_two_supplies_add():
     assert energy == pytest.approx((18e-3 + 8.5e-3) * UI * 1e12, rel=1e-6)
 
 
+def test_block_power_of_a_known_current():
+    # 2 mA for the first half of the span and 6 mA for the second, at 1.8 V: 7.2 mW on average
+    time = np.linspace(0, 40e-9, 4001)
+    amps = -np.where(time < 20e-9, 2e-3, 6e-3)
+    volts = np.full_like(time, 1.8)
+    assert measure.power_mw(time, volts, amps, 10e-9, 30e-9) == pytest.approx(7.2, rel=1e-3)
+    assert measure.power_mw(time, volts, amps, 0, 20e-9) == pytest.approx(3.6, rel=1e-3)
+    energy = measure.energy_pj_per_bit(time, [(volts, amps)], 10e-9, 30e-9, UI)
+    assert energy == pytest.approx(7.2e-3 * UI * 1e12, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.power_mw(time, volts, amps, 30e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        measure.power_mw(time, volts, amps, 10e-9, 50e-9)
+
+
 def test_energy_span_outside_waveform_raises():
     time = uneven_grid(0, 10e-9)
     supply = (np.full_like(time, 1.8), np.full_like(time, -1e-3))
@@ -321,6 +336,20 @@ def test_tg_closes_a_ui_late_fail():
         measure.tg_closes(time, odd, even, 1.8, origin, UI, np.arange(6, 30))
     with pytest.raises(MeasureError):
         measure.tg_closes(time, even, odd, 1.8, origin + UI, UI, np.arange(6, 30))
+
+
+def test_tg_closes_with_the_odd_bits_on_the_even_half():
+    # the even half's closes fall on odd bits once the origin moves one UI earlier
+    origin = 2e-9
+    time, even, odd = tg_waves(origin)
+    bits = np.arange(5, 29)
+    instants, halves = measure.tg_closes(time, even, odd, 1.8, origin - UI, UI, bits, even_first=False)
+    assert np.allclose(instants, origin + (bits - 1) * UI, atol=1e-12)
+    assert np.array_equal(halves, (bits + 1) % 2)
+    with pytest.raises(MeasureError):
+        measure.tg_closes(time, even, odd, 1.8, origin - UI, UI, bits)
+    with pytest.raises(MeasureError):
+        measure.tg_closes(time, even, odd, 1.8, origin, UI, bits + 1, even_first=False)
 
 
 def test_tg_closes_missing_fail():

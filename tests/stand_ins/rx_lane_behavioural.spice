@@ -1,6 +1,7 @@
 * BEHAVIOURAL HALF
 .subckt standin_half inp inn tg tgb sp sn qp qn ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb1 tb0 hb4 hb3 hb2 hb1 hb0 vdd vddl vss
 .param offset_a=4.5m offset_b=-3m trim_step=2m h1_step=4m
+rload vddl vss 324 ; 10 mW
 bcodea codea vss V = 16*u(v(ta4)-0.9) + 8*u(v(ta3)-0.9) + 4*u(v(ta2)-0.9) + 2*u(v(ta1)-0.9) + u(v(ta0)-0.9)
 bcodeb codeb vss V = 16*u(v(tb4)-0.9) + 8*u(v(tb3)-0.9) + 4*u(v(tb2)-0.9) + 2*u(v(tb1)-0.9) + u(v(tb0)-0.9)
 bcodeh codeh vss V = 16*u(v(hb4)-0.9) + 8*u(v(hb3)-0.9) + 4*u(v(hb2)-0.9) + 2*u(v(hb1)-0.9) + u(v(hb0)-0.9)
@@ -87,11 +88,27 @@ aout [w15 w14 w13 w12 w11 w10 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 loadb half]
 .model load_half d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1p fall_delay=1p)
 .ends standin_deser
 
+* BEHAVIOURAL PHASE INTERPOLATOR
+* The output crossing moves by code/128 of a period from the I clock's towards the Q clock's, through
+* cos and sin weights of the two buffered clocks.
+.subckt standin_pi ip in qp qn c6 c5 c4 c3 c2 c1 c0 outp outn vdd vss
+bcode code vss V = 64*u(v(c6)-0.9) + 32*u(v(c5)-0.9) + 16*u(v(c4)-0.9) + 8*u(v(c3)-0.9) + 4*u(v(c2)-0.9)
++ + 2*u(v(c1)-0.9) + u(v(c0)-0.9)
+bmix mix vss V = cos(v(code)*pi/64)*(v(ip) - v(in)) + sin(v(code)*pi/64)*(v(qp) - v(qn))
+boutp outp_raw vss V = v(vdd) - 0.2 + 0.2*tanh(20*v(mix))
+boutn outn_raw vss V = v(vdd) - 0.2 - 0.2*tanh(20*v(mix))
+routp outp_raw outp 100
+coutp outp vss 0.1p
+routn outn_raw outn 100
+coutn outn vss 0.1p
+rload vdd vss 270 ; 12 mW
+.ends standin_pi
+
 * BEHAVIOURAL LANE
-.subckt rx_lane padp padn ckinp ckinn iref trim_ea4 trim_ea3 trim_ea2 trim_ea1 trim_ea0 trim_eb4 trim_eb3 trim_eb2 trim_eb1 trim_eb0
+.subckt rx_lane padp padn ckip ckin ckqp ckqn iref trim_ea4 trim_ea3 trim_ea2 trim_ea1 trim_ea0 trim_eb4 trim_eb3 trim_eb2 trim_eb1 trim_eb0
 + trim_oa4 trim_oa3 trim_oa2 trim_oa1 trim_oa0 trim_ob4 trim_ob3 trim_ob2 trim_ob1 trim_ob0
 + h1_e4 h1_e3 h1_e2 h1_e1 h1_e0 h1_o4 h1_o3 h1_o2 h1_o1 h1_o0 cal force_en_e force_val_e force_en_o force_val_o
-+ shift6 shift5 shift4 shift3 shift2 shift1 shift0
++ shift6 shift5 shift4 shift3 shift2 shift1 shift0 ph6 ph5 ph4 ph3 ph2 ph1 ph0
 + dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 clk187 clk94 vdd vddl vss
 
 * termination
@@ -103,9 +120,8 @@ ctap ct vss 10p
 riref iref vbn 16.8k
 rvbn vbn vss 1
 
-* supply loads, 50 mW on vdd and 20 mW on vddl
-rload vdd vss 64.8
-rloadl vddl vss 162
+* supply load, 38 mW on vdd; the halves and the phase interpolator carry their own
+rload vdd vss 85.26
 
 * peaking filter
 bpad x vss V = v(padp) - v(padn)
@@ -122,16 +138,19 @@ bslp slp vss V = 1.4 + 0.5*v(ylp) - 3m*v(shiftcode)
 bsln sln vss V = 1.4 - 0.5*v(ylp) + 3m*v(shiftcode)
 
 * clock path
-bck1p ck1p_raw vss V = v(vdd) - 0.2 + 0.2*tanh(20*(v(ckinp) - v(ckinn)))
-bck1n ck1n_raw vss V = v(vdd) - 0.2 - 0.2*tanh(20*(v(ckinp) - v(ckinn)))
-rck1p ck1p_raw ck1p 100
-cck1p ck1p vss 0.4p
-rck1n ck1n_raw ck1n 100
-cck1n ck1n vss 0.4p
-rck2p ck1p ck2p 100
-cck2p ck2p vss 0.4p
-rck2n ck1n ck2n 100
-cck2n ck2n vss 0.4p
+bcip cip_raw vss V = v(vdd) - 0.2 + 0.2*tanh(20*(v(ckip) - v(ckin)))
+bcin cin_raw vss V = v(vdd) - 0.2 - 0.2*tanh(20*(v(ckip) - v(ckin)))
+bcqp cqp_raw vss V = v(vdd) - 0.2 + 0.2*tanh(20*(v(ckqp) - v(ckqn)))
+bcqn cqn_raw vss V = v(vdd) - 0.2 - 0.2*tanh(20*(v(ckqp) - v(ckqn)))
+rcip cip_raw cip 100
+ccip cip vss 1.2p
+rcin cin_raw cin 100
+ccin cin vss 1.2p
+rcqp cqp_raw cqp 100
+ccqp cqp vss 1.2p
+rcqn cqn_raw cqn 100
+ccqn cqn vss 1.2p
+xpi cip cin cqp cqn ph6 ph5 ph4 ph3 ph2 ph1 ph0 ck2p ck2n vdd vss standin_pi
 btge tge_raw vss V = 0.5*v(vdd)*(1 - tanh(40*(v(ck2p) - v(ck2n) + 0.02)))
 btgo tgo_raw vss V = 0.5*v(vdd)*(1 + tanh(40*(v(ck2p) - v(ck2n) - 0.02)))
 bdck dck_raw vss V = 0.5*v(vdd)*(1 + tanh(40*(v(ck2p) - v(ck2n))))
