@@ -49,6 +49,12 @@ class Timing:
 
     @classmethod
     def from_figures(cls, figures):
+        # An extra crossing of the pi output (a runt) steps the deck's counter twice, and every later code
+        # is then measured a period off, so this goes first.
+        if figures["clock_path.code_errors"] != 0:
+            raise BuildError(f"the clock-path deck held another code than the one it measured in "
+                             f"{figures['clock_path.code_errors']:.0f} periods, so the pi output crossed zero more "
+                             f"than twice in some period")
         close = {half: np.array([figures[f"clock_path.close_{half[0]}_{code}"] for code in range(CODES)]) * 1e-12
                  for half in ("even", "odd")}
         # A fall under one step is the pi's DNL, which its own row judges; a step or more is no phase order.
@@ -61,9 +67,6 @@ class Timing:
                 raise BuildError(f"{half} TG closes span {(values[-1] - values[0]) * 1e12:.1f} ps, a period or more")
         if np.max(np.abs(close["odd"] - close["even"])) >= UI / 2:
             raise BuildError("odd TG close more than half a UI from the even one at some code")
-        if figures["clock_path.code_errors"] != 0:
-            raise BuildError(f"the clock-path deck held another code than the one it measured in "
-                             f"{figures['clock_path.code_errors']:.0f} periods")
         return cls(close["even"], close["odd"], figures["tg_lead.lead_ps"] * 1e-12,
                    figures["tg_lead.lead_odd_ps"] * 1e-12)
 
