@@ -21,6 +21,11 @@ export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Padding keeps neighbouring cells' pin access apart on met1, where the detailed router otherwise
 # spent most of its time.
 export CORE_UTILIZATION = 30
+
+# The met3 pins on the left and right edges reach about 1 um into the die, and the via stacks of a
+# met4 power stripe at the core's edge reach 0.34 um past it. With the default 1 um margin the two
+# break the spacing rule whenever the die size puts a stripe at the edge.
+export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
@@ -30,7 +35,10 @@ export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # The global routing step has already found every pin's access points and kept them in the
 # database, so the detailed router reuses them instead of a second pin access of the same length.
+# A diode that the antenna repair inserts after detailed routing has no access point there, so that
+# repair runs in our own hook, whose route finds its own.
 export DETAILED_ROUTE_ARGS = -no_pin_access -drc_report_iter_step 5 -verbose 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
 # TIMING REPAIR
 export HOLD_SLACK_MARGIN = 0.1
@@ -41,4 +49,6 @@ export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/placement_padding.tcl
 export PRE_REPAIR_TIMING_POST_PLACE_TCL = $(FLOW_DIR)/placement_padding.tcl
 export PRE_CTS_TCL = $(FLOW_DIR)/placement_padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/placement_padding.tcl
+export POST_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/antenna_margin.tcl
+export POST_DETAIL_ROUTE_TCL = $(FLOW_DIR)/antenna_repair.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corner_slack.tcl

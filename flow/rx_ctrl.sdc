@@ -48,6 +48,11 @@ set lane_outputs [get_ports {word[*] trim_* h1_* shift[*] cal force_* train_done
 set_output_delay -clock clk_94 -max 2.0 $lane_outputs
 set_output_delay -clock clk_94 -min 0.0 $lane_outputs
 
+# PHASE CODE
+# ph moves on clk_187 through the ramp, so it is timed to that clock like the other codes to theirs.
+set_output_delay -clock clk_187 -max 2.0 [get_ports {ph[*]}]
+set_output_delay -clock clk_187 -min 0.0 [get_ports {ph[*]}]
+
 # RESET
 # rst_n asserts asynchronously and each domain releases through its own rst_sync, so the port's
 # paths to the synchronisers are not timed. The synchronised resets are timed as recovery and removal.

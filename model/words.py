@@ -2,13 +2,15 @@ from collections import deque
 
 import numpy as np
 
-from model.frontend import HALVES, SLICERS, FrontEnd
+from model.frontend import HALVES, PHASE_CODES, SHIFT_ZERO, SLICERS, FrontEnd, FrontEndError
 
 WORD_BITS = 16
 PRBS7_PERIOD = 127
+TURN_BITS = 2                # one clock period a turn of the phase code
 
 CODE_LIMITS = {"trim_ea": 31, "trim_eb": 31, "trim_oa": 31, "trim_ob": 31, "h1_e": 31, "h1_o": 31,
-               "shift": 127, "cal": 1, "force_en_e": 1, "force_val_e": 1, "force_en_o": 1, "force_val_o": 1}
+               "shift": 127, "cal": 1, "force_en_e": 1, "force_val_e": 1, "force_en_o": 1, "force_val_o": 1,
+               "ph": PHASE_CODES - 1}
 
 
 def prbs7(state, count):
@@ -39,14 +41,19 @@ def check_codes(codes):
     return checked
 
 
-def cursor_matrix(front):
-    """Cursors of both halves padded to one length, row 0 even and row 1 odd."""
-    length = max(len(front.cursors_mv[half]) for half in HALVES)
-    matrix = np.zeros((2, length))
-    for row, half in enumerate(HALVES):
-        cursors = front.cursors_mv[half]
-        matrix[row, :len(cursors)] = cursors
-    return matrix
+def phase_cursors(front):
+    """Cursors at every phase code, shape (half, code, cursor), row 0 even and row 1 odd."""
+    if front.code_cursors_mv is None:
+        raise FrontEndError("front end record holds no cursors by phase code")
+    return np.array([front.code_cursors_mv[half] for half in HALVES], dtype=float)
+
+
+def code_step(old, new):
+    """Signed phase steps from code old to code new, the short way round."""
+    step = (new - old) % PHASE_CODES
+    if step == PHASE_CODES // 2:
+        raise ValueError(f"phase move from {old} to {new} is half a turn, which has no short way")
+    return step - PHASE_CODES if step > PHASE_CODES // 2 else step
 
 
 def thresholds(front, codes, extra_offset_mv):
@@ -79,10 +86,12 @@ class Link:
         self.rng = np.random.default_rng(seed)
         self.period = prbs7(int(self.rng.integers(1, 128)), PRBS7_PERIOD)
         self.start_bit = int(start_word) * WORD_BITS
+        self.stop_bit = None
         self.silent = bool(silent)
-        self.cursors = cursor_matrix(front)
-        self.length = self.cursors.shape[1]
+        self.cursors = phase_cursors(front)
+        self.length = self.cursors.shape[2]
         self.main_index = front.main_index
+        self.unwrapped = None            # phase in codes, counting whole turns
         self.pending = deque()
         self.previous = 0
         self.words = 0
@@ -97,16 +106,39 @@ class Link:
         new = np.zeros(len(index))
         if not self.silent:
             sending = index >= self.start_bit
+            if self.stop_bit is not None:
+                sending &= index < self.stop_bit
             new[sending] = 2.0 * self.period[(index[sending] - self.start_bit) % PRBS7_PERIOD] - 1.0
         self.symbols = np.concatenate([self.symbols, new])
 
-    def slicer_inputs(self, first):
-        """Slicer input in mV of the 16 bits from bit index first, before noise."""
+    def stop(self, word):
+        """Far end silent from word on (a word not yet received)."""
+        if int(word) < self.words:
+            raise ValueError(f"word {word} has already been received")
+        self.stop_bit = int(word) * WORD_BITS
+        self.symbols[self.stop_bit:] = 0.0
+
+    def follow(self, ph):
+        """Unwrapped phase after moving to code ph the short way round."""
+        if self.unwrapped is None:
+            self.unwrapped = ph
+        else:
+            self.unwrapped += code_step(self.unwrapped % PHASE_CODES, ph)
+        return self.unwrapped
+
+    def slicer_inputs(self, first, phase):
+        """Slicer input in mV of the 16 bits from bit index first at an unwrapped phase, before noise.
+
+        Each whole turn delays the sampling by one clock period, so every decision sees the symbol two
+        bits later than at the same code one turn before.
+        """
+        code = phase % PHASE_CODES
+        lead = TURN_BITS * (phase // PHASE_CODES)
         bits = first + np.arange(WORD_BITS)
-        self.extend_symbols(first + WORD_BITS - 1 + self.main_index)
-        index = bits[:, None] + self.main_index - np.arange(self.length)[None, :]
+        self.extend_symbols(first + WORD_BITS - 1 + self.main_index + max(lead, 0))
+        index = bits[:, None] + lead + self.main_index - np.arange(self.length)[None, :]
         symbols = np.where(index >= 0, self.symbols[np.maximum(index, 0)], 0.0)
-        return (symbols * self.cursors[bits % 2]).sum(axis=1)
+        return (symbols * self.cursors[bits % 2, code]).sum(axis=1)
 
     def next_word(self, codes):
         """Next 16-bit din word for the codes given now, din[0] oldest and din[2i] even."""
@@ -116,7 +148,7 @@ class Link:
         codes = self.pending[0]
 
         first = self.words * WORD_BITS
-        inputs = self.slicer_inputs(first)
+        inputs = self.slicer_inputs(first, self.follow(codes["ph"]))
         noise = self.rng.normal(0.0, self.front.noise_mv_rms, WORD_BITS)
         threshold = thresholds(self.front, codes, self.extra_offset_mv)
         sent = self.symbols[first:first + WORD_BITS]
@@ -136,21 +168,37 @@ class Link:
         return word
 
 
-def window_codes(front, half, codes, extra_offset_mv=None):
-    """h1 codes of one half that decide every PRBS7 bit right, with no noise and a right select."""
-    codes = check_codes(codes)
-    row = HALVES.index(half)
-    cursors = cursor_matrix(front)[row]
-    length = len(cursors)
-    bits = prbs7(0x7F, 2 * PRBS7_PERIOD + 2 * length)
-    symbols = 2.0 * bits - 1.0
-    positions = np.arange(length, length + 2 * PRBS7_PERIOD)
-    positions = positions[positions % 2 == row]
-    index = positions[:, None] + front.main_index - np.arange(length)[None, :]
-    inputs = (symbols[index] * cursors).sum(axis=1)
-    ones = bits[positions] == 1
-    after_one = bits[positions - 1] == 1
+def sampled_bit(front, half, ph):
+    """Bits from a decision to the symbol whose cursor is the largest at code ph: 0 in the eye of
+    the symbol at the main index, -1 or 1 one UI either side."""
+    cursors = np.abs(phase_cursors(front)[HALVES.index(half), ph])
+    return front.main_index - int(np.argmax(cursors))
 
+
+def half_levels(front, half, ph, aligned=None):
+    """Slicer inputs (mV) of one half over every PRBS7 bit at code ph, whether each decided symbol is a
+    one, and whether the symbol before it is a one. A decision stands for the symbol sampled at the
+    code aligned (ph if not given), as a checker locked there expects, and ph is reached from it the
+    short way round, across a whole turn if that way crosses code 127 to 0."""
+    aligned = ph if aligned is None else aligned
+    row = HALVES.index(half)
+    cursors = phase_cursors(front)[row, ph]
+    lead = sampled_bit(front, half, aligned)
+    turn = TURN_BITS * ((aligned + code_step(aligned, ph)) // PHASE_CODES)
+    length = len(cursors)
+    bits = prbs7(0x7F, 2 * PRBS7_PERIOD + 4 * length)
+    symbols = 2.0 * bits - 1.0
+    positions = np.arange(2 * length, 2 * length + 2 * PRBS7_PERIOD)
+    positions = positions[positions % 2 == row]
+    index = positions[:, None] + turn + front.main_index - np.arange(length)[None, :]
+    inputs = (symbols[index] * cursors).sum(axis=1)
+    return inputs, bits[positions + lead] == 1, bits[positions + lead - 1] == 1
+
+
+def window_codes(front, half, codes, extra_offset_mv=None):
+    """h1 codes of one half that decide every PRBS7 bit right at the code ph, with no noise and a right select."""
+    codes = check_codes(codes)
+    inputs, ones, after_one = half_levels(front, half, codes["ph"])
     extra = extra_offset_mv or {}
     letter = half[0]
     found = []
@@ -161,3 +209,30 @@ def window_codes(front, half, codes, extra_offset_mv=None):
         if np.all((inputs > threshold) == ones):
             found.append(code)
     return found
+
+
+def margins_mv(front, codes, extra_offset_mv=None, aligned=None):
+    """Least distance of a one above its threshold and of a zero below it, over both halves and every
+    PRBS7 bit at the codes, with no noise and a right select, each decision standing for the symbol
+    sampled at the code aligned. A negative distance is a wrong bit."""
+    codes = check_codes(codes)
+    level = thresholds(front, dict(codes, cal=0), extra_offset_mv or {})
+    above = below = np.inf
+    for half in HALVES:
+        letter = half[0]
+        inputs, ones, after_one = half_levels(front, half, codes["ph"], aligned)
+        margin = inputs - np.where(after_one, level[letter + "a"], level[letter + "b"])
+        above = min(above, float(np.min(margin[ones])))
+        below = min(below, float(np.min(-margin[~ones])))
+    return above, below
+
+
+def largest_shift(front, codes, extra_offset_mv=None, aligned=None):
+    """Largest shift code at which both halves decide every PRBS7 bit right with the other codes held,
+    or 0 when a bit is wrong at zero shift, as the eye scan stores it. A shift of k codes moves every
+    threshold up by k shift steps, so the least one above its threshold sets the answer."""
+    above, below = margins_mv(front, dict(check_codes(codes), shift=SHIFT_ZERO), extra_offset_mv, aligned)
+    if min(above, below) <= 0:
+        return 0
+    steps = int(np.ceil(above / front.shift_step_mv)) - 1
+    return SHIFT_ZERO + min(steps, CODE_LIMITS["shift"] - SHIFT_ZERO)

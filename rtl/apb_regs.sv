@@ -19,10 +19,14 @@ module apb_regs (
   output logic [15:0] timeout_cal,
   output logic [15:0] timeout_lock,
   output logic [15:0] timeout_search,
+  output logic [15:0] timeout_phase,
+  output logic [6:0]  ph_start,
+  output logic        scan_request,
   output logic        trim_we,
   output logic        h1_we,
   output logic        shift_we,
   output logic        calforce_we,
+  output logic        ph_we,
   output logic [31:0] write_data,
 
   // status
@@ -32,7 +36,8 @@ module apb_regs (
   input  logic        locked,
   input  logic [3:0]  cause,
   input  logic [3:0]  flags,
-  input  logic [2:0]  phase,
+  input  logic [3:0]  phase,
+  input  logic        scan_done,
   input  logic [15:0] train_cycles,
   input  logic [4:0]  errors_even,
   input  logic [4:0]  errors_odd,
@@ -55,7 +60,12 @@ module apb_regs (
   input  logic [4:0]  range_high_e,
   input  logic [6:0]  final_shift_o,
   input  logic [4:0]  range_low_o,
-  input  logic [4:0]  range_high_o
+  input  logic [4:0]  range_high_o,
+  input  logic [6:0]  ph_target,
+  input  logic [6:0]  edge_low,
+  input  logic [6:0]  edge_high,
+  input  logic [6:0]  edge_width,
+  input  logic [111:0] eye_points
 );
 
   localparam logic [7:0] CTRL           = 8'h00;
@@ -73,6 +83,14 @@ module apb_regs (
   localparam logic [7:0] TIMEOUT_CAL    = 8'h30;
   localparam logic [7:0] TIMEOUT_LOCK   = 8'h34;
   localparam logic [7:0] TIMEOUT_SEARCH = 8'h38;
+  localparam logic [7:0] TIMEOUT_PHASE  = 8'h3C;
+  localparam logic [7:0] PH             = 8'h40;
+  localparam logic [7:0] PH_START       = 8'h44;
+  localparam logic [7:0] PH_RESULT      = 8'h48;
+  localparam logic [7:0] EYE_0          = 8'h50;
+  localparam logic [7:0] EYE_1          = 8'h54;
+  localparam logic [7:0] EYE_2          = 8'h58;
+  localparam logic [7:0] EYE_3          = 8'h5C;
 
   localparam logic [23:0] COUNT_FULL = 24'hffffff;
 
@@ -86,6 +104,8 @@ module apb_regs (
   logic [24:0] sum_even;
   logic [24:0] sum_odd;
   logic [31:0] read_data;
+  logic [31:0] eye_read;
+  logic [1:0]  eye_bank;
 
   // DECODE
   always_comb begin
@@ -93,10 +113,11 @@ module apb_regs (
     writable = 1'b0;
     case (paddr)
       CTRL:                         writable = 1'b1;
-      CONFIG, TIMEOUT_CAL, TIMEOUT_LOCK, TIMEOUT_SEARCH:
+      CONFIG, TIMEOUT_CAL, TIMEOUT_LOCK, TIMEOUT_SEARCH, TIMEOUT_PHASE, PH_START:
                                     writable = 1'b1;
-      TRIM, H1, SHIFT, CALFORCE:    writable = !busy;
-      STATUS, TRAIN_TIME, RESULT_E, RESULT_O, ERRORS_E, ERRORS_O:
+      TRIM, H1, SHIFT, CALFORCE, PH:
+                                    writable = !busy;
+      STATUS, TRAIN_TIME, RESULT_E, RESULT_O, ERRORS_E, ERRORS_O, PH_RESULT, EYE_0, EYE_1, EYE_2, EYE_3:
                                     writable = 1'b0;
       default:                      mapped = 1'b0;
     endcase
@@ -112,14 +133,28 @@ module apb_regs (
   assign h1_we       = write && paddr == H1;
   assign shift_we    = write && paddr == SHIFT;
   assign calforce_we = write && paddr == CALFORCE;
+  assign ph_we       = write && paddr == PH;
 
   // Training starts once after every reset release and again on each write of CTRL.START.
   assign start = booting || (write && paddr == CTRL && pwdata[0]);
 
+  // CTRL.SCAN runs the eye scan when training is idle, and START takes precedence.
+  assign scan_request = write && paddr == CTRL && pwdata[2] && !pwdata[0];
+
   // READ
+  // Each eye register holds four points, a byte each, and reads zero until a scan has filled them.
+  assign eye_bank = paddr[3:2];
+
+  always_comb begin
+    eye_read = '0;
+    if (scan_done)
+      for (int i = 0; i < 4; i++)
+        eye_read[8 * i +: 7] = eye_points[7 * (4 * int'(eye_bank) + i) +: 7];
+  end
+
   always_comb begin
     case (paddr)
-      STATUS:         read_data = {17'b0, phase, flags, cause, locked, train_fail, train_done, busy};
+      STATUS:         read_data = {15'b0, scan_done, phase, flags, cause, locked, train_fail, train_done, busy};
       TRAIN_TIME:     read_data = {16'b0, train_cycles};
       CONFIG:         read_data = {28'b0, settle_words};
       TRIM:           read_data = {3'b0, trim_ob, 3'b0, trim_oa, 3'b0, trim_eb, 3'b0, trim_ea};
@@ -133,6 +168,12 @@ module apb_regs (
       TIMEOUT_CAL:    read_data = {16'b0, timeout_cal};
       TIMEOUT_LOCK:   read_data = {16'b0, timeout_lock};
       TIMEOUT_SEARCH: read_data = {16'b0, timeout_search};
+      TIMEOUT_PHASE:  read_data = {16'b0, timeout_phase};
+      PH:             read_data = {25'b0, ph_target};
+      PH_START:       read_data = {25'b0, ph_start};
+      PH_RESULT:      read_data = {9'b0, edge_width, 1'b0, edge_high, 1'b0, edge_low};
+      EYE_0, EYE_1, EYE_2, EYE_3:
+                      read_data = eye_read;
       default:        read_data = '0;
     endcase
   end
@@ -147,6 +188,8 @@ module apb_regs (
       timeout_cal    <= 16'd2000;
       timeout_lock   <= 16'd1024;
       timeout_search <= 16'd2000;
+      timeout_phase  <= 16'd1024;
+      ph_start       <= '0;
     end else begin
       booting <= 1'b0;
       if (write)
@@ -155,6 +198,8 @@ module apb_regs (
           TIMEOUT_CAL:    timeout_cal    <= pwdata[15:0];
           TIMEOUT_LOCK:   timeout_lock   <= pwdata[15:0];
           TIMEOUT_SEARCH: timeout_search <= pwdata[15:0];
+          TIMEOUT_PHASE:  timeout_phase  <= pwdata[15:0];
+          PH_START:       ph_start       <= pwdata[6:0];
           default: ;
         endcase
     end

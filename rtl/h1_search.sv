@@ -6,6 +6,8 @@ module h1_search (
   input  logic       abort,
   input  logic [3:0] settle_words,
   input  logic [6:0] shift_limit,       // first shift offset taken as failing, 64 for a full search
+  input  logic       fixed,             // bisect on the shift alone, at h1 = fixed_code (eye scan)
+  input  logic [4:0] fixed_code,
   input  logic       word_error,        // searched half erred after a correct bit of the other half
   input  logic       own_error,         // searched half erred, after any bit
   input  logic       other_error,       // other half erred
@@ -90,9 +92,9 @@ module h1_search (
             pass_shift   <= '0;
             fail_shift   <= shift_limit;
             trial_shift  <= '0;
-            range_low    <= 5'd0;
-            range_high   <= 5'd31;
-            code         <= 5'd0;
+            range_low    <= fixed ? fixed_code : 5'd0;
+            range_high   <= fixed ? fixed_code : 5'd31;
+            code         <= fixed ? fixed_code : 5'd0;
             upper        <= 1'b0;
             found        <= 1'b0;
             none_at_zero <= 1'b0;

@@ -7,6 +7,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+PHASE_STEP = 7               # train_seq state
 
 
 def main():
@@ -31,11 +32,16 @@ def main():
     sys.stderr.write(run.stderr)
     found = re.search(r"^unknown_outputs = (\d+)$", run.stdout, re.MULTILINE)
     samples = re.search(r"^samples = (\d+)$", run.stdout, re.MULTILINE)
+    state = re.search(r"^state at the second reset = (\d+)$", run.stdout, re.MULTILINE)
     if run.returncode != 0 or not found or not samples or int(samples.group(1)) == 0:
         print(run.stdout)
         print("reset test: the simulation did not finish with a count", file=sys.stderr)
         return 1
-    print(f"reset test sampled the outputs {samples.group(1)} times")
+    if not state or int(state.group(1)) != PHASE_STEP:
+        print(run.stdout)
+        print("reset test: the second reset did not land in the phase step", file=sys.stderr)
+        return 1
+    print(f"reset test sampled the outputs {samples.group(1)} times, the second reset in the phase step")
     print(f"unknown_outputs = {found.group(1)}")
     return 0
 

@@ -14,9 +14,9 @@ module tb_top;
   logic [31:0] word, prdata;
   logic        pready, pslverr;
   logic [4:0]  trim_ea, trim_eb, trim_oa, trim_ob, h1_e, h1_o;
-  logic [6:0]  shift;
+  logic [6:0]  shift, ph;
   logic        cal, force_en_e, force_val_e, force_en_o, force_val_o, train_done, train_fail;
-  logic [41:0] codes;
+  logic [48:0] codes;
 
   // CLOCKS
   // clk_94 follows every second clk_187 rising edge by 0.5 ns, as the divider in the deserialiser does.
@@ -26,6 +26,6 @@ module tb_top;
   rx_ctrl u_dut (.*);
 
   assign codes = {trim_ea, trim_eb, trim_oa, trim_ob, h1_e, h1_o, shift,
-                  cal, force_en_e, force_val_e, force_en_o, force_val_o};
+                  cal, force_en_e, force_val_e, force_en_o, force_val_o, ph};
 
 endmodule

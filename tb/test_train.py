@@ -14,7 +14,7 @@ from model.frontend import FrontEnd  # noqa: E402
 from model.words import Link  # noqa: E402
 
 FIELDS = ("train_done", "train_fail", "cause", "training_us", "trim_ea", "trim_eb", "trim_oa", "trim_ob",
-          "h1_e", "h1_o", "shift_e", "shift_o", "range_e", "range_o")
+          "h1_e", "h1_o", "shift_e", "shift_o", "range_e", "range_o", "ph")
 
 
 @cocotb.test()
@@ -26,6 +26,8 @@ async def ordinary_training(dut):
 
     codes = {name: outcome[name] for name in FIELDS}
     codes["training_us"] = round(codes["training_us"], 3)
+    codes["ph_edge_low"], codes["ph_edge_high"] = outcome["ph_edges"]
+    codes["ph_range"] = outcome["ph_range"]
     (out / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
 
     names = [name for name, _ in CODE_FIELDS]

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.frontend import FrontEnd, FrontEndError  # noqa: E402
+from model.words import phase_cursors  # noqa: E402
 
 
 def main():
@@ -19,7 +20,7 @@ def main():
     args = parser.parse_args()
 
     try:
-        FrontEnd.from_json(args.frontend)
+        phase_cursors(FrontEnd.from_json(args.frontend))
     except FrontEndError as error:
         print(f"train: {error}", file=sys.stderr)
         return 2

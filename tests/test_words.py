@@ -3,21 +3,36 @@ import copy
 import pytest
 
 from model.frontend import FrontEnd, FrontEndError
-from model.words import Link, prbs7, window_codes
+from model.words import Link, largest_shift, margins_mv, prbs7, window_codes
 
 CODES = {"trim_ea": 16, "trim_eb": 16, "trim_oa": 16, "trim_ob": 16, "h1_e": 0, "h1_o": 0, "shift": 64,
-         "cal": 0, "force_en_e": 0, "force_val_e": 0, "force_en_o": 0, "force_val_o": 0}
+         "cal": 0, "force_en_e": 0, "force_val_e": 0, "force_en_o": 0, "force_val_o": 0, "ph": 64}
+
+# A table whose first half-turn samples the symbol at the main index and whose second half-turn, one
+# UI later, samples the next symbol.
+EARLY, LATE = [0.0, 200.0, 0.0], [200.0, 0.0, 0.0]
+STEP_TABLE = [EARLY] * 64 + [LATE] * 64
 
 
-def record(cursors=(200.0,), main_index=0, noise=0.0, h1_step=4.0, shift_step=6.0):
+def record(cursors=(200.0,), main_index=0, noise=0.0, h1_step=4.0, shift_step=6.0, table=None, odd_table=None):
     slicer = {"offset_mv": 0.0, "cal_offset_mv": 0.0, "trim_step_mv": 2.5, "h1_step_mv": h1_step}
+    table = table or [list(cursors)] * 128
     return {"corner": "test", "cursors_mv": {"even": list(cursors), "odd": list(cursors)},
             "main_index": main_index, "slicers": {name: dict(slicer) for name in ("ea", "eb", "oa", "ob")},
-            "shift_step_mv": shift_step, "noise_mv_rms": noise, "latency_words": 2}
+            "shift_step_mv": shift_step, "noise_mv_rms": noise, "latency_words": 2,
+            "code_cursors_mv": {"even": [list(row) for row in table],
+                                "odd": [list(row) for row in (odd_table or table)]},
+            "code_sample_ps": {"even": [5.208 * code for code in range(128)],
+                               "odd": [0.4 + 5.208 * code for code in range(128)]},
+            "centre_code": 64}
 
 
 def front(**kwargs):
     return FrontEnd.from_dict(record(**kwargs))
+
+
+def stepped(**kwargs):
+    return front(cursors=(0.0, 200.0, 0.0), main_index=1, table=STEP_TABLE, **kwargs)
 
 
 def words(link, count, **changes):
@@ -26,6 +41,23 @@ def words(link, count, **changes):
 
 def bits_of(values):
     return [(word >> k) & 1 for word in values for k in range(16)]
+
+
+def lead_of(link, received, first_word):
+    """Bits by which the received words from first_word run ahead of the symbols sent, or None."""
+    got = bits_of(received[first_word:])
+    start = 16 * first_word
+    for lead in range(-4, 5):
+        sent = [int(link.symbols[start + n + lead] > 0) for n in range(len(got))]
+        if got == sent:
+            return lead
+    return None
+
+
+def moved(link, codes):
+    """One word at each phase code in turn, then eight more at the last."""
+    received = [link.next_word(dict(CODES, ph=code)) for code in codes]
+    return received + [link.next_word(dict(CODES, ph=codes[-1])) for _ in range(8)]
 
 
 def test_one_cursor_without_noise_gives_the_sent_bits():
@@ -121,6 +153,116 @@ def test_window_codes_known_answer():
     assert (found[0] + found[-1]) / 2 == 10
 
 
+def test_phase_code_picks_the_sampled_symbol():
+    early = Link(stepped(), seed=31)
+    assert lead_of(early, [early.next_word(dict(CODES, ph=10)) for _ in range(12)], 3) == 0
+    late = Link(stepped(), seed=31)
+    assert lead_of(late, [late.next_word(dict(CODES, ph=70)) for _ in range(12)], 3) == 1
+
+
+@pytest.mark.parametrize("path, lead", [
+    ([120, 122, 124, 126, 0, 2], 2),          # up across 127 to 0: one UI by the table, one by the turn
+    ([10, 8, 6, 4, 2, 0, 126, 124], -1),      # down across 0 to 127 into the late half of the turn before
+    (list(range(0, 128, 2)) + [0], 2),        # a whole turn up
+    (list(range(0, -128, -2)) + [0], -2),     # a whole turn down
+])
+def test_turns_move_the_symbols_by_two_bits(path, lead):
+    link = Link(stepped(), seed=32)
+    received = moved(link, [code % 128 for code in path])
+    assert lead_of(link, received, len(path) + 3) == lead
+
+
+def test_moves_take_the_short_way_and_half_a_turn_is_refused():
+    link = Link(front(), seed=33)
+    assert [link.follow(code) for code in (0, 100, 0, 120, 10, 70)] == [0, -28, 0, -8, 10, 70]
+    with pytest.raises(ValueError):
+        link.follow(6)
+
+
+def test_phase_takes_effect_after_the_latency():
+    link = Link(stepped(), seed=34)
+    received = [link.next_word(dict(CODES, ph=10)) for _ in range(6)]
+    received += [link.next_word(dict(CODES, ph=70)) for _ in range(6)]
+    assert lead_of(link, received[:8], 3) == 0
+    assert lead_of(link, received, 8) == 1
+
+
+def test_each_half_samples_at_its_own_code_table():
+    link = Link(front(cursors=(0.0, 200.0, 0.0), main_index=1, table=[EARLY] * 128, odd_table=[LATE] * 128),
+                seed=35)
+    stream = bits_of([link.next_word(dict(CODES, ph=5)) for _ in range(12)])[48:]
+    symbols = [int(link.symbols[48 + n] > 0) for n in range(len(stream) + 2)]
+    assert stream[0::2] == symbols[0:len(stream):2]
+    assert stream[1::2] == symbols[2:len(stream) + 1:2]
+
+
+def test_window_codes_at_the_phase_code():
+    # as the known answer above, but only code 10 holds the eye; code 11 holds a closed one
+    table = [[0.0, 0.0]] * 128
+    table[10] = [100.0, 20.0]
+    table[11] = [20.0, 100.0]
+    eye = front(cursors=(100.0, 20.0), h1_step=4.0, shift_step=2.0, table=table)
+    assert window_codes(eye, "even", dict(CODES, shift=64 + 41, ph=10)) == list(range(1, 10))
+    assert window_codes(eye, "even", dict(CODES, shift=64 + 41, ph=11)) == []
+
+
+def test_margins_and_largest_shift_known_answers():
+    # one cursor of 100 mV: 6 mV shift steps keep every one above the threshold up to 16 steps (96 mV)
+    flat = front(cursors=(100.0,))
+    assert margins_mv(flat, CODES) == pytest.approx((100.0, 100.0))
+    assert largest_shift(flat, CODES) == 80
+    # 10 mV more on every threshold: ones 90 mV above, zeros 110 mV below, 14 steps
+    offset = {name: 10.0 for name in ("ea", "eb", "oa", "ob")}
+    assert margins_mv(flat, CODES, offset) == pytest.approx((90.0, 110.0))
+    assert largest_shift(flat, CODES, offset) == 78
+    # h1 of 30 mV at h1 code 3 (12 mV), slicers A 10 mV higher: a one after a zero is 70 + 12 mV above
+    # B, a zero after a one 22 + 70 mV below A
+    post = front(cursors=(100.0, 30.0), h1_step=4.0)
+    assert margins_mv(post, dict(CODES, h1_e=3, h1_o=3), {"ea": 10.0, "oa": 10.0}) == pytest.approx((82.0, 92.0))
+    assert margins_mv(post, dict(CODES, h1_e=3, h1_o=3), {"eb": -10.0, "ob": -10.0}) == pytest.approx((92.0, 82.0))
+    # a decision stands for the symbol of the largest cursor: 150 - 100 mV is open for 8 steps, and
+    # 120 - 100 - 30 mV is closed at zero shift
+    assert largest_shift(front(cursors=(100.0, 150.0)), CODES) == 72
+    assert largest_shift(front(cursors=(100.0, 120.0, 30.0)), CODES) == 0
+    # an eye taller than the shift range stops at the top code
+    assert largest_shift(front(cursors=(1000.0,)), CODES) == 127
+
+
+def test_alignment_follows_the_code_given():
+    late = stepped()
+    assert margins_mv(late, dict(CODES, ph=70)) == pytest.approx((200.0, 200.0))
+    assert margins_mv(late, dict(CODES, ph=70), aligned=10)[0] < 0
+    assert largest_shift(late, dict(CODES, ph=70), aligned=10) == 0
+    assert margins_mv(late, dict(CODES, ph=120), aligned=70) == pytest.approx((200.0, 200.0))
+    assert margins_mv(late, dict(CODES, ph=120), aligned=10)[0] < 0
+    # a UI from code 96 to code 31 of the next turn samples one symbol: codes 0 to 31 sample the
+    # symbol before in their own turn, and two bits later after the wrap
+    before = [0.0, 0.0, 200.0]
+    wrapped = front(cursors=(0.0, 200.0, 0.0), main_index=1, table=[before] * 32 + [EARLY] * 64 + [LATE] * 32)
+    assert margins_mv(wrapped, dict(CODES, ph=10), aligned=120) == pytest.approx((200.0, 200.0))
+    assert margins_mv(wrapped, dict(CODES, ph=120), aligned=10) == pytest.approx((200.0, 200.0))
+    assert margins_mv(wrapped, dict(CODES, ph=50), aligned=10)[0] < 0
+
+
+def test_far_end_stops():
+    link = Link(front(), seed=36)
+    words(link, 4)
+    link.stop(6)
+    received = words(link, 12)
+    assert all(link.sent[4:6]) and not any(link.sent[6:])
+    assert set(received[4:]) == {0}
+    with pytest.raises(ValueError):
+        link.stop(3)
+
+
+def test_record_without_phase_codes_fails():
+    bare = record()
+    for name in ("code_cursors_mv", "code_sample_ps", "centre_code"):
+        bare.pop(name)
+    with pytest.raises(FrontEndError):
+        Link(FrontEnd.from_dict(bare), seed=1)
+
+
 def test_garbled_inputs_fail():
     broken = record()
     del broken["slicers"]["ob"]
@@ -141,3 +283,7 @@ def test_garbled_inputs_fail():
         Link(front(), seed=1, extra_offset_mv={"ec": 1.0})
     with pytest.raises(ValueError):
         Link(front(), seed=1, far_end="prbs31")
+    with pytest.raises(ValueError):
+        link.next_word(dict(CODES, ph=128))
+    with pytest.raises(ValueError):
+        link.next_word({key: value for key, value in CODES.items() if key != "ph"})
