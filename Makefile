@@ -115,3 +115,16 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# PHASE INTERPOLATOR
+# The whole turn, one step every eight periods, at the hot slow corner (about 30 CPU minutes, outside CI),
+# and the plot of the step and INL against code from the pi bench at the same corner.
+.PHONY: pi-turn pi-plot
+
+pi-turn:
+	signoff sim signoff/lane.toml pi_turn --corner ss_100C_1v71 --out build/runs/pi_turn
+
+pi-plot:
+	signoff sim signoff/lane.toml pi --corner ss_100C_1v71 --out build/runs/pi_plot
+	$(PYTHON) tools/pi_plot.py build/runs/pi_plot/spec/pi/ss_100C_1v71/pi_steps.txt \
+	  --out doc/pi_ss_100C_1v71.png --title "pi bench, ss_100C_1v71, schematic"
