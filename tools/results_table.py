@@ -27,6 +27,8 @@ SOURCES = {
     "offset_residual": "extracted",
     "offset_untrimmed": "extracted",
     "energy_per_bit": "extracted",
+    "pi_dnl": "schematic",
+    "pi_inl": "schematic",
     "eye_width": "model",
     "eye_width_stretch": "model",
     "training_time": "model",
@@ -47,6 +49,7 @@ SOURCE_NOTES = {
     "model": "the statistical model built from the block decks at that corner (DFE halves extracted), with the RTL "
              "trained on it in Icarus",
     "model and extracted": "the model's sampling margin compared with the extracted lane's",
+    "schematic": "transistors, a schematic block with junction areas and estimated wire loads in its bench",
     "RTL": "rx_ctrl simulated in Icarus",
     "flow": "the OpenROAD flow of rx_ctrl on sky130hd, timed at its own slow and fast library corners",
 }
