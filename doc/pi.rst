@@ -227,6 +227,12 @@ which begin 0.1 of a period after each falling crossing. The figures come
 from the design committed with this section. The DNL against a finer step was
 not checked.
 
+The planted decode fault (unit 10 on the column 0 term instead of its own)
+was run on a patched copy at tt_27C_1v80 (schematic). It adds a step pair of
++1.15 and -1.01 in row 2 of the first and third quadrants and raises
+``inl_lsb`` from 1.44 to 1.94, but ``dnl_lsb`` stays at 1.26, because the
+design without the fault already misses that row by more.
+
 .. figure:: pi_ss_100C_1v71.png
 
    Phase step and INL against code (``signoff sim signoff/lane.toml pi
