@@ -117,7 +117,7 @@ clean:
 	rm -rf build
 
 # PHASE INTERPOLATOR
-# The whole turn, one step every eight periods, at the hot slow corner (about 30 CPU minutes, outside CI),
+# The whole turn, one step every eight periods, at the hot slow corner (about 24 CPU minutes, outside CI),
 # and the plot of the step and INL against code from the pi bench at the same corner.
 .PHONY: pi-turn pi-plot
 

@@ -224,8 +224,10 @@ boundary makes runts and divider slips, because the fold sees c5 and most of
 c4..c0 change together and passes through other weights while the bus and
 sign selects move. The duty error comes from the same code-change transients,
 which begin 0.1 of a period after each falling crossing. The figures come
-from the design committed with this section. The DNL against a finer step was
-not checked.
+from the design committed with this section. A copy of the bench with a 5 ps
+largest step at tt_27C_1v80 (schematic, 338 CPU s) gave ``dnl_lsb`` 1.25 and
+``inl_lsb`` 1.45, and no code's step or INL moved by more than 0.04 and 0.07
+steps against the 10 ps run.
 
 The planted decode fault (unit 10 on the column 0 term instead of its own)
 was run on a patched copy at tt_27C_1v80 (schematic). It adds a step pair of
@@ -242,6 +244,27 @@ Whole turn
 ^^^^^^^^^^
 
 ``bench/pi_turn.sp`` (``make pi-turn``, outside CI) turns the code through
-all 128 steps, one step every eight periods, and reports the narrowest and
-widest TG pulse over the turn and the divider's periods and slips. Its run at
-ss_100C_1v71 had not finished when this section was written.
+all 128 steps, one step every eight periods, each set 0.38 of a period before
+the new code's expected crossing, and reports the narrowest and widest TG
+pulse over the turn against the pulse at code 0 and the divider's periods and
+slips.
+
+.. list-table:: Whole turn (``signoff sim signoff/lane.toml pi_turn --corner ss_100C_1v71``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Narrowest TG pulse, % of nominal (``tg_pulse_min_pct``)
+     - 92.0
+   * - Widest TG pulse, % of nominal (``tg_pulse_max_pct``)
+     - 111.5
+   * - Divider periods over the turn (``div_periods``)
+     - 510
+   * - Divider slips (``div_slips``)
+     - 0
+   * - CPU, s
+     - 1422
+
+Single steps held for eight periods make no runt and keep the divider's count
+at this corner, so the runts in the pi bench come from the 2-step boundary
+moves alone.
