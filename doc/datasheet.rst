@@ -35,10 +35,11 @@ Ports
      - in
      - line inputs, AC coupled off chip, 100 ohm differential termination to
        a centre tap at 2/3 ``vdd``
-   * - ``ckinp``, ``ckinn``
+   * - ``ckip``, ``ckin``, ``ckqp``, ``ckqn``
      - in
-     - 1.5 GHz differential clock, CML levels (common mode 1.55 V, ±0.2 V a
-       side). The even half samples on its rising edge.
+     - 1.5 GHz differential clocks I and Q, Q a quarter period after I, CML
+       levels (common mode 1.55 V, ±0.2 V a side). The phase interpolator
+       places the sampling clock between them.
    * - ``iref``
      - in
      - 50 µA reference current into the chip
@@ -61,6 +62,12 @@ Ports
      - common threshold shift for the h1 search, offset binary, 64 is zero.
        A code above 64 raises all four thresholds. Training only: the lane
        runs at 64 in service, where the DAC carries no current.
+   * - ``ph[6:0]`` (``ph6`` to ``ph0``)
+     - in
+     - phase interpolator code, 128 codes a clock period (5.21 ps a step).
+       ``ph6`` and ``ph5`` pick the quadrant and ``ph4`` to ``ph0`` the
+       weight inside it. The code must move by at most 2 steps a ``clk187``
+       cycle (the ramp in ``rx_ctrl``).
    * - ``dout[15:0]``
      - out
      - received word, ``dout[2i]`` from the even half, ``dout[2i+1]`` from
@@ -123,6 +130,11 @@ Ports
      - out
      - ``clk_94``
      - calibration controls to the lane
+   * - ``ph[6:0]``
+     - out
+     - ``clk_187``
+     - phase interpolator code to the lane, moved by at most 2 steps a
+       ``clk_187`` cycle
    * - ``train_done``, ``train_fail``
      - out
      - ``clk_94``
@@ -501,6 +513,8 @@ clean CI run of c141f15 (``make model`` runs the same ``signoff sim
 signoff/lane.toml model --corner ss_m40C_1v71``, RTL on the model, block
 decks with the DFE halves extracted).
 
+.. include:: phase_training.rst
+
 Logic implementation
 --------------------
 
@@ -772,6 +786,19 @@ The bathtub above is the model bench at ``ss_m40C_1v71`` from the clean CI
 run of c141f15 (``make model`` runs the same ``signoff sim
 signoff/lane.toml model --corner ss_m40C_1v71``, model from block decks
 with the DFE halves extracted).
+
+Clock path and phase interpolator
+---------------------------------
+
+The bench supplies the 1.5 GHz clock as two quadrature pairs, I and Q, each
+through 50 ohm a side with 40 ps edges. Each pair has its own ``clkbuf``,
+which slows its edges for linear mixing, and the phase interpolator ``pi``
+mixes them by the 7-bit code ``ph`` from ``rx_ctrl`` and drives ``clk2cmos``
+directly. ``clk2cmos`` then gives the TG clocks of both halves and the
+deserialiser clock as before, so one code moves every sampling instant and
+the deserialiser together. 128 codes span one clock period (5.21 ps a step).
+
+.. include:: pi.rst
 
 Shift DAC
 ---------
