@@ -7,12 +7,13 @@ fathom-slicer is the receive half of a 3 Gb/s NRZ lane for chip-to-chip links on
               +--> ctle (signal and cal pairs) --> slp/sln --+--> dfe_half even --> qep/qen --> cml2cmos --> date --+--> deser --> dout[15:0], clk187, clk94
  shift[6:0] --> shift_dac -----------------------> slp/sln --+--> dfe_half odd  --> qop/qon --> cml2cmos --> dato --+
                                                                select: sp/sn of the even half is qop/qon, of the odd half qep/qen
- ckinp, ckinn --> clkbuf --> clkbuf --> clk2cmos --> tge/tgeb, tgo/tgob (TG clocks), dck/dckb (deserialiser clock)
+ ckip, ckin --> clkbuf --+
+ ckqp, ckqn --> clkbuf --+--> pi (code ph[6:0]) --> clk2cmos --> tge/tgeb, tgo/tgob (TG clocks), dck/dckb (deserialiser clock)
                                         each dfe_half: ck2cml from its own TG clock to its latches' CML clocks
  iref --> bias --> vbn (every tail and DAC)          vddl: supply of the slicers, muxes and retiming latches
 
  dout[15:0] --> din[15:0], clk187 --> clk_187, clk94 --> clk_94 of rx_ctrl --> word[31:0], APB registers
- rx_ctrl --> trim_ea, trim_eb, trim_oa, trim_ob, h1_e, h1_o [4:0], shift[6:0], cal,
+ rx_ctrl --> trim_ea, trim_eb, trim_oa, trim_ob, h1_e, h1_o [4:0], shift[6:0], ph[6:0], cal,
              force_en_e, force_val_e, force_en_o, force_val_o --> rx_lane
 ```
 
@@ -95,6 +96,8 @@ python3 tools/results_table.py build/signoff/lane/spec/values.csv --commit COMMI
 | `flow` | `flow/run.py`: the OpenROAD flow of `rx_ctrl` on sky130hd, as the `flow` bench runs it | `build/flow/` |
 | `frontends` | the model's front-end record at every corner, for the logic bench | `tests/cases/frontend_CORNER.json` |
 | `tables` | gm/ID and CML delay tables at every corner | `tables/CORNER/` |
+| `pi-turn` | the phase interpolator's whole turn at `ss_100C_1v71`, one step every 8 periods (outside CI) | `build/runs/pi_turn/` |
+| `pi-plot` | the pi bench at `ss_100C_1v71` and the plot of its phase step and INL against code | `build/runs/pi_plot/`, `doc/pi_ss_100C_1v71.png` |
 | `clean` | | removes `build/` |
 
 The crossed corners run outside CI with `make -C bench/crossed crossed`, which writes `build/runs/crossed/` and runs two simulations at a time unless `CROSSED_JOBS` says otherwise.
