@@ -1,18 +1,17 @@
 clock path: quadrature bench clock through the I and Q clkbufs, the pi at every code and clk2cmos onto the TG and deserialiser clock loads
 .include bench/parts/quad_clock.spice
 
-.param tper=666.6667p nset=12 vcm=1.55
-.csparam tper={tper} nset={nset}
+.param vcm=1.55
 
 * SUPPLIES AND BIAS
-* vbn comes from a bench diode, the bias block's unit device, fed with the 50 uA reference.
+* vbn comes from the bias block, as in the lane, whose filter takes the pi units' kicks.
 Vdd vdd 0 {vdd}
 Vbuf vdd_buf 0 {vdd}
 Vpi vdd_pi 0 {vdd}
 Vc2c vdd_c2c 0 {vdd}
 Vss vss 0 0
-Iref vdd vbn 50u
-XMref vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Iref vdd iref 50u
+Xbias iref vdd vss vbn bias
 
 * BENCH CLOCK
 Xclock ckip ckin ckqp ckqn quad_clock phase=0
@@ -24,25 +23,16 @@ Xpi cbip cbin cbqp cbqn c6 c5 c4 c3 c2 c1 c0 pip pin vdd_pi vss vbn pi
 Xc2c pip pin tge tgeb tgo tgob dck dckb vdd_c2c vss vbn clk2cmos
 
 * PHASE CODE
-* After nset periods at code 0, a bench counter clocked by the pi output's own rising crossing steps the
-* code once a period, so at every corner and code the switch follows a rising crossing. A code's falling
-* crossing comes about half a period after its switch, and the rising crossing that ends it a period after.
-* clk2cmos's AC-coupled input lags a code held this briefly, so a close can read several ps off the
-* same code held still (3 to 7 ps at tt against codes held 16 periods).
-bsense sense vss V = v(pip) - v(pin)
-vrun runsrc vss PULSE(-1 1 {nset*tper-tper/2} 10p 10p 1 2)
-asense [sense runsrc] [tick run] crossing
-.model crossing adc_bridge(in_low=-0.02 in_high=0.02 rise_delay=1p fall_delay=1p)
-abit0 run tick NULL NULL b0 b0n toggle
-abit1 run b0n NULL NULL b1 b1n toggle
-abit2 run b1n NULL NULL b2 b2n toggle
-abit3 run b2n NULL NULL b3 b3n toggle
-abit4 run b3n NULL NULL b4 b4n toggle
-abit5 run b4n NULL NULL b5 b5n toggle
-abit6 run b5n NULL NULL b6 b6n toggle
-.model toggle d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
-adrive [b6 b5 b4 b3 b2 b1 b0] [d6 d5 d4 d3 d2 d1 d0] driver
-.model driver dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=40p t_fall=40p)
+* Each source holds code 0 until the schedule below rewrites it. The bits are driven through 50 ohm with
+* 40 ps edges rather than by a register's output cell, whose rise into the pi's code inputs took about
+* half a period, because the deck wants each code's settled timing.
+Vc6 d6 vss PWL(0 0 1n 0)
+Vc5 d5 vss PWL(0 0 1n 0)
+Vc4 d4 vss PWL(0 0 1n 0)
+Vc3 d3 vss PWL(0 0 1n 0)
+Vc2 d2 vss PWL(0 0 1n 0)
+Vc1 d1 vss PWL(0 0 1n 0)
+Vc0 d0 vss PWL(0 0 1n 0)
 Rc6 d6 c6 50
 Rc5 d5 c5 50
 Rc4 d4 c4 50
@@ -50,7 +40,7 @@ Rc3 d3 c3 50
 Rc2 d2 c2 50
 Rc1 d1 c1 50
 Rc0 d0 c0 50
-bcode code vss V = (64*v(d6) + 32*v(d5) + 16*v(d4) + 8*v(d3) + 4*v(d2) + 2*v(d1) + v(d0))/{vdd}
+bcode code vss V = (64*v(c6) + 32*v(c5) + 16*v(c4) + 8*v(c3) + 4*v(c2) + 2*v(c1) + v(c0))/{vdd}
 
 * HALF LOADS
 * Six TGs (four slicer inputs, two retiming-latch inputs), the two slicer output equalizers of dfe_half on tgb,
@@ -86,8 +76,7 @@ Ithn vhigh nth 0.667u
 * START-UP
 * clk2cmos is AC coupled, so the operating point holds the pi output at its common mode, found by a first
 * operating point, which starts the coupling near steady state; 12 periods then leave under 0.5 ps of
-* settling in the closes at tt. A max step of 3 ps moved no close by more than 0.05 ps against 2 ps and
-* saved 30% of the CPU (codes 0 to 23 at tt).
+* settling in the closes at tt.
 .ic v(pip)={vcm} v(pin)={vcm}
 
 * MEASUREMENT
@@ -97,7 +86,67 @@ let vcm = (v(pip) + v(pin))/2
 alterparam vcm = $&vcm
 reset
 
-let tstop = (nset + 130.5)*tper
+* CODE 0 PHASE
+* A short run finds where the pi output's rising crossing sits in the clock period at this corner. The
+* schedule is built in the const plot, which every later plot still sees.
+setplot const
+let tper = 666.6667e-12
+let lsb = tper/128
+let tedge = 40e-12
+let nset = 12
+let vsup = @vdd[dc]
+tran 1p 2n 0 3p
+let wave = v(pip) - v(pin)
+let cross0 = -1
+meas tran cross0 when wave=0 rise=1 from=1n
+if cross0 < 1e-9
+  echo "Error: clock path: no rising crossing at code 0"
+end
+set cross0_text = "$&cross0"
+setplot const
+let cross0 = $cross0_text - tper*floor($cross0_text/tper)
+
+* CODE SCHEDULE
+* Each code holds a period and a half and one step, so its switch follows a rising and a falling crossing
+* in turn, and the last rising and falling crossings before the next switch come one and one and a half
+* periods after its own. Each quadrant's first code holds three periods more, because a move across a
+* quadrant boundary makes a runt. clk2cmos's AC-coupled input lags a code held this briefly, so a close
+* can still read a few ps off the same code held still.
+let chg_t = vector(127)
+let chg_code = vector(127)
+let t = nset*tper + cross0 + 0.05*tper
+let k = 1
+while k < 128
+  if k - 32*floor(k/32) = 0
+    let t = t + 3*tper
+  end
+  let chg_t[k - 1] = t + k*lsb
+  let chg_code[k - 1] = k
+  let t = t + 1.5*tper
+  let k = k + 1
+end
+let tstop = chg_t[126] + 3*tper
+
+let bit = 0
+while bit < 7
+  let points = vector(4*127 + 2)
+  let points[0] = 0
+  let points[1] = 0
+  let was = 0
+  let k = 0
+  while k < 127
+    let now = floor(chg_code[k]/2^bit) - 2*floor(chg_code[k]/2^(bit + 1))
+    let points[4*k + 2] = chg_t[k]
+    let points[4*k + 3] = vsup*was
+    let points[4*k + 4] = chg_t[k] + tedge
+    let points[4*k + 5] = vsup*now
+    let was = now
+    let k = k + 1
+  end
+  alter @vc{$&bit}[pwl] = points
+  let bit = bit + 1
+end
+
 tran 1p $&tstop 0 3p
 let vckd = v(ckip) - v(ckin)
 let vpi = v(pip) - v(pin)
@@ -174,34 +223,39 @@ while k < $ncyc
 end
 
 * every code
-* Code k's odd close is the first tgob rise after its falling crossing, and its even close the first
-* tgeb rise after the rising crossing that follows. Both are taken from the I clock's mid-edges,
-* counted from the period of code 0's close, so they rise through one period over the codes.
-let tsw = nset*tper - tper/2
-let t0 = tsw
+* A code's even and odd closes are the first tgeb and tgob rises after its last rising and falling crossings
+* before the next switch. Both are taken from the I clock's mid-edges, counted from the period of code 0's
+* close, so they rise through one period over the codes.
 let code_errors = 0
+let tsw = chg_t[0] - 2*tper
 let k = 0
 while k < 128
+  if k lt 127
+    let t0 = chg_t[k] - 0.8*tper
+  else
+    let t0 = chg_t[126] + 0.7*tper
+  end
   meas tran x_fall when vpi=0 fall=1 from=$&t0
-  meas tran x_rise when vpi=0 rise=1 from=$&x_fall
-  meas tran held find v(code) at=$&x_fall
-  if abs(held - k) > 0.1
+  meas tran x_rise when vpi=0 rise=1 from=$&t0
+  meas tran held_fall find v(code) at=$&x_fall
+  meas tran held_rise find v(code) at=$&x_rise
+  if abs(held_fall - k) + abs(held_rise - k) > 0.1
     let code_errors = code_errors + 1
   end
   meas tran close_o when v(tgob)=$&vmid rise=1 from=$&x_fall
   meas tran close_e when v(tgeb)=$&vmid rise=1 from=$&x_rise
+  let edge_e = 20e-12 + tper*floor((x_rise - cross0 - k*lsb + tper/2)/tper)
+  let edge_o = 20e-12 + tper/2 + tper*floor((x_fall - cross0 - k*lsb)/tper)
   if k eq 0
-    let first = floor((close_e - 20e-12)/tper)
+    let first = floor((close_e - edge_e)/tper)
   end
-  let edge = 20e-12 + (first + k)*tper
-  let close_e_ps = 1e12*(close_e - edge)
-  let close_o_ps = 1e12*(close_o - edge + tper/2)
+  let close_e_ps = 1e12*(close_e - edge_e - first*tper)
+  let close_o_ps = 1e12*(close_o - edge_o - first*tper)
   echo "close_e_$&k = $&close_e_ps"
   echo "close_o_$&k = $&close_o_ps"
-  let t0 = x_rise
   let k = k + 1
 end
-let tend = t0
+let tend = chg_t[126] + 1.5*tper
 
 meas tran i_buf avg i(Vbuf) from=$&tsw to=$&tend
 meas tran i_pi avg i(Vpi) from=$&tsw to=$&tend

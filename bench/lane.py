@@ -264,7 +264,7 @@ def read_codes(path):
     except (OSError, json.JSONDecodeError) as error:
         raise MeasureError(f"training result {path}: {error}") from None
     names = ["trim_ea", "trim_eb", "trim_oa", "trim_ob", "h1_e", "h1_o"]
-    limits = {name: 31 for name in names} | {"shift_e": 127, "shift_o": 127}
+    limits = {name: 31 for name in names} | {"shift_e": 127, "shift_o": 127, "ph": build.CODES - 1}
     codes = {}
     for name, top in limits.items():
         value = record.get(name)
@@ -281,11 +281,6 @@ def read_codes(path):
     codes["training_us"] = float(training_us)
     codes["cause"] = int(record.get("cause", 0))
     codes["shift"] = SHIFT_ZERO
-    # The phase step writes ph; a result without it leaves the code to the record's centre.
-    ph = record.get("ph")
-    if ph is not None and (not isinstance(ph, int) or isinstance(ph, bool) or not 0 <= ph < build.CODES):
-        raise MeasureError(f"training result {path}: ph is {ph!r}, not a code from 0 to {build.CODES - 1}")
-    codes["ph"] = ph
     return codes
 
 
@@ -460,9 +455,6 @@ def model_bench(config, args, watch, lane=False):
 
     codes, trace = train(config, front)
     watch.lap("training")
-    from_record = codes["ph"] is None
-    if from_record:
-        codes["ph"] = front.centre_code
     instant, skew = model.instant(codes["ph"])
 
     figures = {}
@@ -481,7 +473,6 @@ def model_bench(config, args, watch, lane=False):
         "train_cause": codes["cause"],
         **{f"code_{name}": codes[name] for name in ["trim_ea", "trim_eb", "trim_oa", "trim_ob", "h1_e", "h1_o",
                                                       "shift_e", "shift_o", "ph"]},
-        "ph_from_record": int(from_record),
         "centre_code": front.centre_code,
         "sample_ps": model.sample * 1e12,
         "code_sample_ps": instant * 1e12,

@@ -141,7 +141,7 @@ def test_code_wider_than_its_port_fails(changes):
 def codes_file(folder, **changes):
     record = {"train_done": 1, "train_fail": 0, "cause": 0, "training_us": 24.5, "trim_ea": 15, "trim_eb": 17,
               "trim_oa": 16, "trim_ob": 16, "h1_e": 6, "h1_o": 5, "shift_e": 101, "shift_o": 99,
-              "range_e": [4, 8], "range_o": [3, 7]}
+              "range_e": [4, 8], "range_o": [3, 7], "ph": 42}
     record.update(changes)
     path = folder / "codes.json"
     path.write_text(json.dumps(record))
@@ -152,13 +152,13 @@ def test_trained_codes_are_read(tmp_path):
     codes = lane.read_codes(codes_file(tmp_path))
     assert codes["trim_eb"] == 17 and codes["h1_o"] == 5 and codes["shift"] == 64
     assert codes["training_us"] == 24.5 and codes["train_fail"] == 0
-    assert codes["ph"] is None
+    assert codes["ph"] == 42
     assert lane.read_codes(codes_file(tmp_path, ph=127))["ph"] == 127
 
 
 @pytest.mark.parametrize("changes", [{"trim_ea": 32}, {"h1_e": -1}, {"h1_o": 4.5}, {"train_fail": 2},
                                      {"training_us": "long"}, {"training_us": 0}, {"shift_e": None},
-                                     {"ph": 128}, {"ph": -1}, {"ph": 6.0}, {"ph": True}])
+                                     {"ph": 128}, {"ph": -1}, {"ph": 6.0}, {"ph": True}, {"ph": None}])
 def test_garbled_codes_fail(tmp_path, changes):
     with pytest.raises(MeasureError):
         lane.read_codes(codes_file(tmp_path, **changes))
