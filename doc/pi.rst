@@ -120,9 +120,13 @@ Design notes
   rise near 180 ps (a quarter period is 167 ps) and keeps the pole from
   following the pairs' code-dependent gate load. Together they take 0.53 mW
   at tt against 7.2 mW for the two clkbufs of the old clock path.
-- Decode. The row and column terms are three to four times minimum size and
-  drive their lines through their own inverters; the bus selects rise fast and
-  fall slowly, so a bus is never left open while it changes pair.
+- Decode. Each folded bit drives the row and column terms through a
+  two-inverter buffer (5 um and 10 um at the output), because the row terms of
+  one folded bit present about 60 um of gate and a pass gate alone would take
+  most of a period to swing them. The row and column terms are
+  three to four times minimum size and drive their lines through their own
+  inverters. The bus selects rise fast and fall slowly, so a bus is never left
+  open while it changes pair.
 
 Bench
 ^^^^^
@@ -133,22 +137,29 @@ clk2cmos with the TG loads of the clock path bench and the deserialiser's
 first divider on dck and dckb. vbn comes from the bias block. Each code bit
 comes from a source with 40 ps edges through 50 ohm into the two devices of
 the kit's ``sky130_fd_sc_hd__inv_2``. A short first run at code 0 finds the
-output's rising crossing at the corner. Then one transient holds every code
-for one period plus one step, each set 0.38 of a period before its expected
-rising crossing, from code 0 to 127 and back to 0, and after that makes
-2-step moves across every quadrant boundary in both directions (31 to 33 and
-back, 63 to 65 and back, 95 to 97 and back, 127 to 1 and back).
+output's rising crossing at the corner. After a warm-up of four periods, one
+transient holds every code for one period plus one step, from code 0 to 127
+and back to 0. Each code is set 0.1 of a period after the previous code's
+expected rising crossing, as the logic would change it, and the rising
+crossing one period later is the one measured for that code. It is taken as
+the last rising crossing before the next code change, so a runt while the
+code settles is passed over and counted by the pulse figures instead. After
+the sweep come 2-step moves across every quadrant boundary in both directions
+(31 to 33 and back, 63 to 65 and back, 95 to 97 and back, 127 to 1 and back),
+and last codes 16, 48, 80 and 112 are held for four periods each.
 
 The crossing times give the step of each code against one step (a period over
 128), including the step from 127 back to 0, and the INL against the line of
 that slope with the offset that centres the error. ``dnl_lsb`` and
-``inl_lsb`` are the largest magnitudes over all 128 codes. ``duty_error_ps``
-is the largest difference between dck's high time and half a period over all
-codes, ``power_mw`` the pi's own supply over the sweep. Around each tested
+``inl_lsb`` are the largest magnitudes over all 128 codes. In the sweep every
+falling crossing follows a code change, so ``duty_error_ps`` is taken at the
+four held codes: the largest difference between dck's high time and half a
+period after their second and third rising crossings. ``power_mw`` is the
+pi's own supply over the sweep, with a code change every period. Around each tested
 move, ``tg_pulse_min_pct`` and ``tg_pulse_max_pct`` give the narrowest and
 widest open pulse of the four TG nets against the same net's pulse at a held
 code, and ``div_slips`` counts divider periods outside 2 periods plus or minus
-a quarter, or missing. The largest time step is 10 ps and crossings are
+a quarter, or missing. The largest time step is 15 ps and crossings are
 interpolated. The step and INL arithmetic and the pulse measurement are tested
 on synthetic waveforms in ``tests/test_pi_measure.py`` and
 ``tests/test_pi_pulses.py``.
@@ -166,71 +177,75 @@ Figures
      - ff_m40C_1v89
      - Limit
    * - DNL, steps (``dnl_lsb``)
-     - 1.27
-     - 9.05
-     - 5.04
-     - 1.39
+     - 1.01
+     - 4.05
+     - 12.5
+     - 2.88
      - at most 0.5
    * - INL, steps (``inl_lsb``)
-     - 1.44
-     - 4.54
-     - 2.80
-     - 1.57
+     - 1.40
+     - 2.99
+     - 8.50
+     - 2.54
      - at most 2
    * - Duty-cycle error at dck, ps (``duty_error_ps``)
-     - 24.5
-     - 32.0
-     - 29.2
-     - 182
+     - 12.2
+     - 20.0
+     - 72.8
+     - 31.0
      - at most 5
    * - Pi power, mW (``power_mw``)
-     - 3.77
-     - 3.48
-     - 3.43
-     - 4.08
+     - 4.12
+     - 3.76
+     - 3.76
+     - 4.53
      - at most 4 at tt
    * - Narrowest TG pulse, % of nominal (``tg_pulse_min_pct``)
-     - 53.5
-     - 57.1
-     - 57.7
-     - 27.4
+     - 26.2
+     - 64.2
+     - 48.9
+     - 23.6
      - at least 90
    * - Widest TG pulse, % of nominal (``tg_pulse_max_pct``)
+     - 155
      - 314
-     - 301
-     - 397
-     - 273
+     - 388
+     - 304
      - reported
    * - Divider slips (``div_slips``)
-     - 4
+     - 10
      - 6
-     - 5
-     - 13
+     - 8
+     - 8
      - 0
    * - CPU, s
-     - 281
-     - 249
-     - 285
-     - 274
+     - 284
+     - 270
+     - 280
+     - 333
      - at most 300
 
-Only the INL at tt and ff and the power at tt are met. In the first and third
-quadrants the steps at tt lie between 0.8 and 1.4. In the second and fourth
-quadrants every step that leaves a row from its top comes out near zero and
-the next near two, and these pairs grow at the slow corners. At ss_100C_1v71
-the INL also bows by about 4.5 steps in every quadrant, because the clkbufs'
-edges are slower and more exponential there. Every 2-step move across a
-boundary makes runts and divider slips, because the fold sees c5 and most of
-c4..c0 change together and passes through other weights while the bus and
-sign selects move. The duty error comes from the same code-change transients,
-which begin 0.1 of a period after each falling crossing. The figures come
-from the design committed with this section. A copy of the bench with a 5 ps
-largest step at tt_27C_1v80 (schematic, 338 CPU s) gave ``dnl_lsb`` 1.25 and
-``inl_lsb`` 1.45, and no code's step or INL moved by more than 0.04 and 0.07
-steps against the 10 ps run.
+Only the INL at tt is met. The figures come from the design committed with
+this section and the bench above, which sets each code 0.1 of a period after
+the previous crossing. At tt every step lies between 0.08 and 2.01 steps. At the
+slow corners every step that leaves a row from its top still comes out
+negative and the next one large, about -2.5 and +4.5 in every quadrant, and
+at ss_m40C_1v71 some pairs reach -11.5 and +13.4 (codes 47 and 48), because
+the row terms there settle in about a period
+(doc/failures/pi-odd-quadrant-steps.md). The same bench on the decode without
+the fold buffers gave ``dnl_lsb`` 6.66, 4.98, 9.31 and 9.97 and ``inl_lsb``
+3.49, 3.92, 5.59 and 5.10 at tt, ss_100C, ss_m40C and ff. The duty error is
+taken at four held codes and is the clock path's own. The power includes a
+code change every period, and rose at tt from 3.77 to 4.12 mW with the
+fold buffers. The CPU times are for the four corners run side by
+side with another lane bench on the machine. A copy of the bench with a 10 ps
+largest step and a twelve-period warm-up at tt_27C_1v80 (schematic) moved
+``dnl_lsb`` by 0.013 and ``inl_lsb`` by 0.033 steps and no code's step by
+more than 0.11, on a decode with a local inverter on both polarities of each bit.
 
 The planted decode fault (unit 10 on the column 0 term instead of its own)
-was run on a patched copy at tt_27C_1v80 (schematic). It adds a step pair of
+was run on a patched copy of the earlier decode and bench at tt_27C_1v80
+(schematic), and has not been rerun with this one. It adds a step pair of
 +1.15 and -1.01 in row 2 of the first and third quadrants and raises
 ``inl_lsb`` from 1.44 to 1.94, but ``dnl_lsb`` stays at 1.26, because the
 design without the fault already misses that row by more.

@@ -31,7 +31,7 @@ def crossings(extra, direction=1):
     return [FIRST + code * step + e * LSB for code, e in enumerate(list(extra) + [0])]
 
 
-def deck(name, rising, direction=1, missing=()):
+def deck(name, rising, direction=1, missing=(), runts=()):
     step = PERIOD + direction * LSB
     starts = [FIRST - 0.4 * PERIOD + code * step for code in range(len(rising))]
     points = [(0.0, -1.0)]
@@ -39,6 +39,9 @@ def deck(name, rising, direction=1, missing=()):
         if code in missing:
             continue
         fall = rise + PERIOD / 2
+        if code in runts:
+            runt = rise - PERIOD / 4
+            points += [(runt - RAMP / 2, -1.0), (runt + RAMP / 2, 1.0), (runt + RAMP, 1.0), (runt + 2 * RAMP, -1.0)]
         points += [(rise - RAMP / 2, -1.0), (rise + RAMP / 2, 1.0), (fall - RAMP / 2, 1.0), (fall + RAMP / 2, -1.0)]
     stop = starts[-1] + 2 * PERIOD
     pwl = " ".join(f"{t:.6g} {v:g}" for t, v in points)
@@ -59,6 +62,7 @@ def all_decks():
     decks = {f"pi_measure_{name}": deck(name, crossings(extra)) for name, (extra, _, _) in KNOWN.items()}
     decks["pi_measure_reversed"] = deck("reversed", crossings([0] * 8, direction=-1), direction=-1)
     decks["pi_measure_missing"] = deck("missing", crossings([0] * 8), missing=(3,))
+    decks["pi_measure_runt"] = deck("runt", crossings([0] * 8), runts=(2, 5))
     return decks
 
 
@@ -86,6 +90,11 @@ def test_known_dnl_and_inl(name):
 def test_phase_moving_the_wrong_way_is_two_steps_of_dnl():
     figures, log = run("pi_measure_reversed")
     assert figures == pytest.approx({"dnl_lsb": 2.0, "inl_lsb": 7.0}, abs=0.01), log
+
+
+def test_runt_before_the_settled_crossing_is_passed_over():
+    figures, log = run("pi_measure_runt")
+    assert figures == pytest.approx({"dnl_lsb": 0.0, "inl_lsb": 0.0}, abs=0.01), log
 
 
 def test_window_without_a_crossing_gives_no_figure():
