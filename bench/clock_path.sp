@@ -1,4 +1,4 @@
-clock path: quadrature bench clock through the I and Q clkbufs, the pi at every code and clk2cmos onto the TG and deserialiser clock loads
+clock path: quadrature bench clock through the I and Q clkbufs, the pi at every eighth code and clk2cmos onto the TG and deserialiser clock loads
 .include bench/parts/quad_clock.spice
 
 .param vcm=1.55
@@ -76,7 +76,8 @@ Ithn vhigh nth 0.667u
 * START-UP
 * clk2cmos is AC coupled, so the operating point holds the pi output at its common mode, found by a first
 * operating point, which starts the coupling near steady state; 12 periods then leave under 0.5 ps of
-* settling in the closes at tt.
+* settling in the closes at tt. A max step of 3 ps moved no close by more than 0.05 ps against 2 ps and
+* saved 30% of the CPU (codes 0 to 23 at tt, first pi version).
 .ic v(pip)={vcm} v(pin)={vcm}
 
 * MEASUREMENT
@@ -107,34 +108,39 @@ setplot const
 let cross0 = $cross0_text - tper*floor($cross0_text/tper)
 
 * CODE SCHEDULE
-* Each code holds a period and a half and one step, so its switch follows a rising and a falling crossing
-* in turn, and the last rising and falling crossings before the next switch come one and one and a half
-* periods after its own. Each quadrant's first code holds three periods more, because a move across a
-* quadrant boundary makes a runt. clk2cmos's AC-coupled input lags a code held this briefly, so a close
-* can still read a few ps off the same code held still.
-let chg_t = vector(127)
-let chg_code = vector(127)
+* Every eighth code is measured, and the model interpolates the codes between, because a sweep of all 128
+* codes cost 490 CPU s at tt in every model and lane bench. The pi bench judges each single step. A code
+* holds a period and a half and one step, so its switch follows a rising and a falling crossing in turn,
+* and the last rising and falling crossings before the next switch come one and one and a half periods
+* after its own. Each quadrant's first code holds three periods more, because a move across a quadrant
+* boundary makes a runt. clk2cmos's AC-coupled input lags a code held this briefly, so a close can still
+* read a few ps off the same code held still.
+let cstep = 8
+let nchg = 128/cstep - 1
+let chg_t = vector(nchg)
+let chg_code = vector(nchg)
 let t = nset*tper + cross0 + 0.05*tper
-let k = 1
-while k < 128
+let j = 1
+while j <= nchg
+  let k = j*cstep
   if k - 32*floor(k/32) = 0
     let t = t + 3*tper
   end
-  let chg_t[k - 1] = t + k*lsb
-  let chg_code[k - 1] = k
+  let chg_t[j - 1] = t + k*lsb
+  let chg_code[j - 1] = k
   let t = t + 1.5*tper
-  let k = k + 1
+  let j = j + 1
 end
-let tstop = chg_t[126] + 3*tper
+let tstop = chg_t[nchg - 1] + 3*tper
 
 let bit = 0
 while bit < 7
-  let points = vector(4*127 + 2)
+  let points = vector(4*nchg + 2)
   let points[0] = 0
   let points[1] = 0
   let was = 0
   let k = 0
-  while k < 127
+  while k < nchg
     let now = floor(chg_code[k]/2^bit) - 2*floor(chg_code[k]/2^(bit + 1))
     let points[4*k + 2] = chg_t[k]
     let points[4*k + 3] = vsup*was
@@ -222,18 +228,19 @@ while k < $ncyc
   let k = k + 1
 end
 
-* every code
+* measured codes
 * A code's even and odd closes are the first tgeb and tgob rises after its last rising and falling crossings
 * before the next switch. Both are taken from the I clock's mid-edges, counted from the period of code 0's
 * close, so they rise through one period over the codes.
 let code_errors = 0
 let tsw = chg_t[0] - 2*tper
-let k = 0
-while k < 128
-  if k lt 127
-    let t0 = chg_t[k] - 0.8*tper
+let j = 0
+while j <= nchg
+  let k = j*cstep
+  if j lt nchg
+    let t0 = chg_t[j] - 0.8*tper
   else
-    let t0 = chg_t[126] + 0.7*tper
+    let t0 = chg_t[nchg - 1] + 0.7*tper
   end
   meas tran x_fall when vpi=0 fall=1 from=$&t0
   meas tran x_rise when vpi=0 rise=1 from=$&t0
@@ -253,9 +260,9 @@ while k < 128
   let close_o_ps = 1e12*(close_o - edge_o - first*tper)
   echo "close_e_$&k = $&close_e_ps"
   echo "close_o_$&k = $&close_o_ps"
-  let k = k + 1
+  let j = j + 1
 end
-let tend = chg_t[126] + 1.5*tper
+let tend = chg_t[nchg - 1] + 1.5*tper
 
 meas tran i_buf avg i(Vbuf) from=$&tsw to=$&tend
 meas tran i_pi avg i(Vpi) from=$&tsw to=$&tend

@@ -1,0 +1,105 @@
+Power by block
+~~~~~~~~~~~~~~
+
+The lane bench measures each block's supply current in the same run that
+gives its energy per bit. ``bench/lane.py`` writes a copy of ``rx_lane`` in
+which every block instance takes its own ``vdd`` net, and its own ``vddl``
+net where it has one, each fed from the bench supply through a 0 V source
+(``vddl`` behind the package model, as in the lane). Each block's power is
+its current times the bench supply voltage, averaged over the compared
+words, which is also the span of ``energy_pj_per_bit``. Current that no
+source sees (the calibration enable inverter at the top level, the package's
+own capacitors) is listed as the rest, so the rows add up to the lane's
+energy by construction, and the rest shows how much of it is not assigned.
+
+The bench runs the quadrature clock with the I clock's first rising edge at
+0 ps and the transmitter's first symbol at 3 ns at every corner. The bench's
+clock phase is therefore the same everywhere, and only the phase code that
+the training finds on the model places the sampling instant.
+
+.. list-table:: Power by block at ``tt_27C_1v80`` (``signoff sim signoff/lane.toml lane --corner tt_27C_1v80``, DFE halves extracted, other blocks schematic, phase code 19)
+   :header-rows: 1
+
+   * - Block (instance)
+     - Supply
+     - Holds
+     - mW (``power_BLOCK_mw``)
+   * - term (``xterm``)
+     - ``vdd``
+     - centre-tap divider
+     - 0.02
+   * - bias (``xbias``)
+     - ``vdd``
+     - mirror of the bench's 50 µA reference
+     - 0.00
+   * - ctle (``xctle``)
+     - ``vdd``
+     - signal and calibration pairs, loads
+     - 5.11
+   * - shift_dac (``xshift``)
+     - ``vdd``
+     - off at code 64
+     - 0.00
+   * - clkbuf I and Q (``xclkbufi``, ``xclkbufq``)
+     - ``vdd``
+     - 150 µA tails
+     - 0.27 + 0.27
+   * - pi (``xpi``)
+     - ``vdd``
+     - mixing tail, decode
+     - 3.16
+   * - clk2cmos (``xclk2cmos``)
+     - ``vdd``
+     - four TG clocks, ``dck``
+     - 6.31
+   * - dfe_half even (``xeven``)
+     - ``vdd``
+     - ck2cml, trim and h1 DACs, cal_force
+     - 3.21
+   * -
+     - ``vddl``
+     - two slicers, mux, retiming latch
+     - 14.16
+   * - dfe_half odd (``xodd``)
+     - ``vdd``
+     - ck2cml, trim and h1 DACs, cal_force
+     - 3.21
+   * -
+     - ``vddl``
+     - two slicers, mux, retiming latch
+     - 14.16
+   * - cml2cmos even and odd (``xc2ce``, ``xc2co``)
+     - ``vdd``
+     -
+     - 1.19 + 1.19
+   * - deser (``xdeser``)
+     - ``vdd``
+     - dividers and flip-flops
+     - 1.68
+   * - rest (``power_rest_mw``)
+     -
+     -
+     - 0.00
+   * - total (``power_total_mw``)
+     -
+     -
+     - 53.92
+
+The total is 53.92 mW, which at 3 Gb/s is the run's 17.97 pJ/bit, against
+the 25 pJ/bit row and the 20 pJ/bit design target. The two DFE halves take
+64% of it, most of that on ``vddl`` in the six CML latches and the two muxes.
+Before the phase interpolator the lane drew 57.3 mW (19.1 pJ/bit, clean CI
+run of 226ab3b). The quadrature clock path now costs 10.0 mW against 12.6 mW
+for the two 2 mA clkbufs and clk2cmos: the I and Q clkbufs run at 150 µA
+because their load pole only has to make slow edges for the pi, the pi adds
+3.16 mW, and clk2cmos draws 0.9 mW more than before, because its
+self-biased input inverters pass more crowbar current on the pi's slower
+edges.
+
+At tt the lane leaves 18.1 mW (6.0 pJ/bit) under 24 pJ/bit, against the
+9 mW that an edge path for the bang-bang CDR needs. The largest shares
+after the latches are clk2cmos (6.31 mW), the CTLE (5.11 mW), the ``vdd``
+share of the halves (6.42 mW, of which the DACs' constant balancing current
+is a part that this table does not split, because the drawn halves are one
+extracted netlist) and the pi (3.16 mW). These are where a saving would be
+looked for first.
