@@ -10,6 +10,8 @@ from model.pulse import front_end_pulse
 PERIOD = 2 * UI
 CODES = PHASE_CODES
 STEP = PERIOD / CODES
+MEASURED_STEP = 8            # the clock-path deck measures every eighth code
+MEASURED = tuple(range(0, CODES, MEASURED_STEP))
 CLOCK_MID = 20e-12           # bench clock edge midpoint after its start, 40 ps edges
 PRE = 3                      # cursors kept before the main one in the front-end record
 POST = 40                    # and after it
@@ -27,7 +29,7 @@ FRONT_NEEDED = {
     "ctle_response": ("slicer_cm_v", "dc_gain_db", "gain_1g5_db", "peak_db", "peak_ghz"),
     "latch_noise": ("noise_mv_rms",),
     "clock_path": ("delay_ps", "delay_o_ps", "code_errors")
-                  + tuple(f"close_{half}_{code}" for half in "eo" for code in range(CODES)),
+                  + tuple(f"close_{half}_{code}" for half in "eo" for code in MEASURED),
     "tg_lead": ("lead_ps", "lead_odd_ps"),
     "dac_steps": ("offset_a_mv", "offset_b_mv", "trim_step_a_mv", "trim_step_b_mv", "h1_step_mv",
                   "shift_step_mv"),
@@ -37,6 +39,17 @@ NEEDED = {**FRONT_NEEDED, "latch_tcq": ("tcq_ps",), "droop": ("tcq_shift_ps",)}
 
 class BuildError(ValueError):
     pass
+
+
+def interpolate_codes(measured):
+    """Instants of all codes from those of every MEASURED_STEP-th code, linear between them and from the
+    last measured code to code 0 one period later."""
+    measured = np.asarray(measured, dtype=float)
+    if len(measured) != len(MEASURED):
+        raise BuildError(f"{len(measured)} measured codes, {len(MEASURED)} expected")
+    codes = np.append(np.array(MEASURED, dtype=float), CODES)
+    values = np.append(measured, measured[0] + PERIOD)
+    return np.interp(np.arange(CODES), codes, values)
 
 
 @dataclass
@@ -55,16 +68,18 @@ class Timing:
             raise BuildError(f"the clock-path deck held another code than the one it measured in "
                              f"{figures['clock_path.code_errors']:.0f} periods, so the pi output crossed zero more "
                              f"than twice in some period")
-        close = {half: np.array([figures[f"clock_path.close_{half[0]}_{code}"] for code in range(CODES)]) * 1e-12
-                 for half in ("even", "odd")}
-        # A fall under one step is the pi's DNL, which its own row judges; a step or more is no phase order.
-        for half, values in close.items():
-            if np.any(np.diff(values) <= -STEP):
-                worst = int(np.argmin(np.diff(values)))
-                raise BuildError(f"{half} TG close falls by a step or more from code {worst} to {worst + 1}, "
-                                 "so the pi is not monotonic")
+        measured = {half: np.array([figures[f"clock_path.close_{half[0]}_{code}"] for code in MEASURED]) * 1e-12
+                    for half in ("even", "odd")}
+        # The pi bench judges the single steps; here the measured codes, eight steps apart, must rise, or
+        # the deck's phase order is broken.
+        for half, values in measured.items():
+            if np.any(np.diff(values) <= 0):
+                worst = MEASURED[int(np.argmin(np.diff(values)))]
+                raise BuildError(f"{half} TG close falls from code {worst} to {worst + MEASURED_STEP}, "
+                                 "so the measured codes are out of phase order")
             if values[-1] - values[0] >= PERIOD:
                 raise BuildError(f"{half} TG closes span {(values[-1] - values[0]) * 1e12:.1f} ps, a period or more")
+        close = {half: interpolate_codes(values) for half, values in measured.items()}
         if np.max(np.abs(close["odd"] - close["even"])) >= UI / 2:
             raise BuildError("odd TG close more than half a UI from the even one at some code")
         return cls(close["even"], close["odd"], figures["tg_lead.lead_ps"] * 1e-12,

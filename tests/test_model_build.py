@@ -17,7 +17,7 @@ def figures(first=300.0, odd_after=2.0, lead=25.0, lead_odd=27.0, code_errors=0)
     """Clock-path and lead figures of a pi whose even close is first ps plus one step a code."""
     values = {"clock_path.code_errors": code_errors, "clock_path.delay_ps": first, "clock_path.delay_o_ps": first,
               "tg_lead.lead_ps": lead, "tg_lead.lead_odd_ps": lead_odd}
-    for code in range(build.CODES):
+    for code in build.MEASURED:
         values[f"clock_path.close_e_{code}"] = first + code * STEP * 1e12
         values[f"clock_path.close_o_{code}"] = first + odd_after + code * STEP * 1e12
     return values
@@ -37,23 +37,41 @@ def test_negative_lead_counts_as_none():
     assert timing.even(0) == pytest.approx(20e-12 + 300e-12)
 
 
-def test_close_that_falls_under_a_step_passes():
+def test_codes_between_measured_ones_are_interpolated():
     values = figures()
-    values["clock_path.close_e_40"] += 9.0
-    assert build.Timing.from_figures(values).close_even[40] == pytest.approx((300.0 + 40 * STEP * 1e12 + 9.0) * 1e-12)
+    values["clock_path.close_e_40"] += 8.0
+    close = build.Timing.from_figures(values).close_even
+    assert close[40] == pytest.approx((300.0 + 40 * STEP * 1e12 + 8.0) * 1e-12)
+    assert close[42] == pytest.approx((300.0 + 42 * STEP * 1e12 + 6.0) * 1e-12)
+    assert close[37] == pytest.approx((300.0 + 37 * STEP * 1e12 + 5.0) * 1e-12)
+    # from code 120 to code 0 one period later
+    assert close[124] == pytest.approx((300.0 + 124 * STEP * 1e12) * 1e-12)
 
 
-@pytest.mark.parametrize("code, change", [(40, 11.0), (41, -11.0), (0, 11.0), (127, -11.0)])
-def test_close_that_falls_with_the_code_fails(code, change):
+def test_measured_close_that_falls_under_eight_steps_passes():
+    values = figures()
+    values["clock_path.close_e_40"] += 40.0
+    assert build.Timing.from_figures(values).close_even[40] == pytest.approx((300.0 + 40 * STEP * 1e12 + 40.0) * 1e-12)
+
+
+@pytest.mark.parametrize("code, change", [(40, 43.0), (48, -43.0), (0, 43.0), (120, -43.0)])
+def test_measured_close_that_falls_with_the_code_fails(code, change):
     values = figures()
     values[f"clock_path.close_e_{code}"] += change
-    with pytest.raises(build.BuildError, match="monotonic"):
+    with pytest.raises(build.BuildError, match="phase order"):
+        build.Timing.from_figures(values)
+
+
+def test_missing_measured_code_fails():
+    values = figures()
+    del values["clock_path.close_o_64"]
+    with pytest.raises(KeyError):
         build.Timing.from_figures(values)
 
 
 def test_closes_over_a_period_fail():
     values = figures()
-    values["clock_path.close_o_127"] = 302.0 + PERIOD * 1e12
+    values["clock_path.close_o_120"] = 302.0 + PERIOD * 1e12
     with pytest.raises(build.BuildError, match="span"):
         build.Timing.from_figures(values)
 
