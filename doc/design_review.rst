@@ -329,3 +329,86 @@ search.
        step of the model's window centre, with a check that the odd half
        errs during the first even search. The ordinary cases at the other
        three corners check the same.
+
+Review of the clock modes
+-------------------------
+
+The fourth review covers the phase interpolator with phase training and the
+eye scan, and the bang-bang CDR that follows it. Its reviewer worked the
+cases below with a word-by-word model of the loop, and no circuit was
+simulated. P4 and P5 bind the phase interpolator mode, which is built. P1 to
+P3 bind the CDR, which is not built yet, so their tests do not exist yet and
+no row of theirs is in the locked limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - One CDR step per ``clk_94`` word slews at 488 ppm against the 1047 ppm
+       that a 1.0 UIpp sinusoid at 1 MHz needs, and three words of latency
+       make the bang-bang limit cycle 8 steps peak to peak.
+     - misses ``jtol_1mhz``
+     - The CDR updates on every ``clk_187`` word, Kp of one step, the
+       proportional and integral paths capped at 2 steps an update, the
+       same cap as the code ramp.
+     - Not built yet: the CDR model rows ``jtol_1mhz``, ``jtol_10mhz`` and
+       ``cdr_eye`` at the slow corners, and a logic bench case at +300 ppm.
+       The ramp's 2-step cap is built and checked on every ``clk_187``
+       cycle of every logic bench case (P5).
+   * - P2
+     - Freezing only the proportional path while the h1 search holds a
+       non-zero shift leaves the integral's instantaneous value, which
+       drifts the phase about 21 steps rms over one search.
+     - blocks training at 300 ppm
+     - While held, the phase rotates at the integral's mean over the last
+       256 updates, and between h1 trials the shift returns to zero for a
+       few words with the loop live.
+     - Not built yet: a logic bench case with the h1 search at +300 ppm,
+       h1 within one step of the model's window centre and the phase
+       inside the eye throughout.
+   * - P3
+     - Phase training and the eye scan move the data code against the edge
+       code, so the edge stream is captured too near its own transitions
+       and the CDR steps on corrupted votes.
+     - degrades training, breaks the eye scan
+     - The CDR is held during every phase probe and eye-scan point, the
+       data-to-edge offset stays within 32 plus or minus 8 codes in service,
+       and a centre beyond it is clamped and reported.
+     - Not built yet: the deserialiser bench's edge-stream setup and hold at
+       offsets 24 and 40 at every corner, and a logic bench eye scan at
+       +300 ppm.
+   * - P4
+     - At the plan's own numbers the CDR mode would reach 28 pJ/bit, past
+       the 25 pJ/bit row, with a clkbuf after each pi and a two-slicer edge
+       path.
+     - misses the energy row
+     - No clkbuf after the pi, the I and Q clkbufs light, and the lane's
+       power table by block at tt from one run. The CDR mode is filed only
+       when the measured pi mode leaves at least 9 mW for the edge path
+       under 24 pJ/bit.
+     - Row ``energy_per_bit`` at tt with the pi in the lane, and the power
+       table in the datasheet (Power by block) from the same lane run.
+   * - P5
+     - A pi bench that turns through 128 codes one step every 8 periods
+       costs 1600 to 1850 CPU s a slow corner and tries only single steps,
+       while training jumps 16 to 64 codes. A 16-step jump leaves a 250 ps
+       pulse and can slip the divider, which moves the stream by two bits.
+     - misses the 30-minute aim, degrades margin
+     - Every code change goes through the ramp of at most 2 steps a
+       ``clk_187`` cycle. DNL and INL come from one transient at one code a
+       period, runts from 2-step moves across the four quadrant boundaries
+       at the pi bench, and the whole turn is a make target outside CI.
+     - Rows ``pi_dnl`` and ``pi_inl`` (bench ``pi``) at every corner, with
+       ``tg_pulse_min_pct`` and ``div_slips`` from the same bench. The logic
+       bench checks on every ``clk_187`` cycle of every case that no code
+       move exceeds 2 steps, and ``make pi-turn`` runs the whole turn at
+       ``ss_100C_1v71``. Both pi rows are still missed and stand in
+       ``signoff/pending``, and the boundary moves still make runts and
+       divider slips (Phase interpolator, and the failure notes
+       ``pi-odd-quadrant-steps.md`` and ``pi-boundary-runts.md``).
