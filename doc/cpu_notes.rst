@@ -1,5 +1,5 @@
 Loop, droop and offset bench time
----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The loop, droop and offset decks were cut for CPU time without changing what
 they measure. Every figure below is from the extracted DFE halves. The
@@ -24,7 +24,7 @@ The changes are these:
   data-to-close time, which replaces the separate replica timing run.
 
 Select loop
-~~~~~~~~~~~
+^^^^^^^^^^^
 
 The new ``ss_100C_1v71_rclow`` corner of the drawn block gave 36.5 ps on
 the old deck, against its 30 ps limit.
@@ -118,7 +118,7 @@ step limit in the trim runs moved the held slicer outputs that the trim reads
 by up to 48 mV near a threshold, so neither was kept.
 
 Droop
-~~~~~
+^^^^^
 
 .. list-table:: Droop, ``signoff sim signoff/lane.toml droop --corner C``, before and after
    :header-rows: 1
@@ -147,7 +147,7 @@ place of 5 ps would save another 23 %, but it moves ``tcq_shift_ps`` at
 ``latch_droop`` fault reruns the same deck. Its time was not measured.
 
 Slicer offset
-~~~~~~~~~~~~~
+^^^^^^^^^^^^^
 
 ``signoff sim signoff/lane.toml offset --corner tt_27C_1v80 --samples 24``
 was run, and every sample's deck was run again with the old control section

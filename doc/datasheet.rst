@@ -672,6 +672,8 @@ two UI over the compared bits, from the clean CI run of c141f15 (``make
 lane`` runs the same ``signoff sim signoff/lane.toml lane --corner
 tt_27C_1v80``, DFE halves extracted, other blocks schematic).
 
+.. include:: power.rst
+
 Statistical model
 -----------------
 
@@ -1948,6 +1950,8 @@ transistor lane and 267 to 303 s on its block decks a corner, against 618 to
 17 CPU minutes, and the resized latch makes every transistor bench a little
 slower. Before the resize the loop bench took 164 to 175 s of wall time a
 corner.
+
+.. include:: cpu_notes.rst
 
 Open items
 ----------
