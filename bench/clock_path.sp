@@ -110,11 +110,12 @@ let cross0 = $cross0_text - tper*floor($cross0_text/tper)
 * CODE SCHEDULE
 * Every eighth code is measured, and the model interpolates the codes between, because a sweep of all 128
 * codes cost 490 CPU s at tt in every model and lane bench. The pi bench judges each single step. A code
-* holds a period and a half and one step, so its switch follows a rising and a falling crossing in turn,
-* and the last rising and falling crossings before the next switch come one and one and a half periods
-* after its own. Each quadrant's first code holds three periods more, because a move across a quadrant
-* boundary makes a runt. clk2cmos's AC-coupled input lags a code held this briefly, so a close can still
-* read a few ps off the same code held still.
+* holds three periods and a half and one step, so its switch follows a rising and a falling crossing in
+* turn, and the last rising and falling crossings before the next switch come three and three and a half
+* periods after its own. Each quadrant's first code holds three periods more, because a move across a
+* quadrant boundary makes a runt. At ss_m40C_1v71 a hold of a period and a half left code 80's even close
+* 36 ps early and code 64's odd close a whole period late against a hold of three and a half, because the
+* pi's weight decode settles slowly there.
 let cstep = 8
 let nchg = 128/cstep - 1
 let chg_t = vector(nchg)
@@ -123,12 +124,12 @@ let t = nset*tper + cross0 + 0.05*tper
 let j = 1
 while j <= nchg
   let k = j*cstep
+  let chg_t[j - 1] = t + k*lsb
+  let chg_code[j - 1] = k
+  let t = t + 3.5*tper
   if k - 32*floor(k/32) = 0
     let t = t + 3*tper
   end
-  let chg_t[j - 1] = t + k*lsb
-  let chg_code[j - 1] = k
-  let t = t + 1.5*tper
   let j = j + 1
 end
 let tstop = chg_t[nchg - 1] + 3*tper

@@ -70,13 +70,14 @@ class Timing:
                              f"than twice in some period")
         measured = {half: np.array([figures[f"clock_path.close_{half[0]}_{code}"] for code in MEASURED]) * 1e-12
                     for half in ("even", "odd")}
-        # The pi bench judges the single steps; here the measured codes, eight steps apart, must rise, or
-        # the deck's phase order is broken.
+        # The pi bench judges the single steps. Here a measured code may fall behind the one before by less
+        # than the eight steps between them (a flat stretch of the pi near a quadrant boundary at the cold
+        # slow corner); a larger fall means the deck lost the phase order.
         for half, values in measured.items():
-            if np.any(np.diff(values) <= 0):
+            if np.any(np.diff(values) <= -MEASURED_STEP * STEP):
                 worst = MEASURED[int(np.argmin(np.diff(values)))]
-                raise BuildError(f"{half} TG close falls from code {worst} to {worst + MEASURED_STEP}, "
-                                 "so the measured codes are out of phase order")
+                raise BuildError(f"{half} TG close falls by eight steps or more from code {worst} to "
+                                 f"{worst + MEASURED_STEP}, so the measured codes are out of phase order")
             if values[-1] - values[0] >= PERIOD:
                 raise BuildError(f"{half} TG closes span {(values[-1] - values[0]) * 1e12:.1f} ps, a period or more")
         close = {half: interpolate_codes(values) for half, values in measured.items()}

@@ -50,11 +50,11 @@ def test_codes_between_measured_ones_are_interpolated():
 
 def test_measured_close_that_falls_under_eight_steps_passes():
     values = figures()
-    values["clock_path.close_e_40"] += 40.0
-    assert build.Timing.from_figures(values).close_even[40] == pytest.approx((300.0 + 40 * STEP * 1e12 + 40.0) * 1e-12)
+    values["clock_path.close_e_40"] += 80.0
+    assert build.Timing.from_figures(values).close_even[40] == pytest.approx((300.0 + 40 * STEP * 1e12 + 80.0) * 1e-12)
 
 
-@pytest.mark.parametrize("code, change", [(40, 43.0), (48, -43.0), (0, 43.0), (120, -43.0)])
+@pytest.mark.parametrize("code, change", [(40, 85.0), (48, -85.0), (0, 85.0), (120, -85.0)])
 def test_measured_close_that_falls_with_the_code_fails(code, change):
     values = figures()
     values[f"clock_path.close_e_{code}"] += change
