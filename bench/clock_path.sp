@@ -132,7 +132,7 @@ while j <= nchg
   end
   let j = j + 1
 end
-let tstop = chg_t[nchg - 1] + 3*tper
+let tstop = chg_t[nchg - 1] + 5*tper
 
 let bit = 0
 while bit < 7
@@ -241,7 +241,7 @@ while j <= nchg
   if j lt nchg
     let t0 = chg_t[j] - 0.8*tper
   else
-    let t0 = chg_t[nchg - 1] + 0.7*tper
+    let t0 = chg_t[nchg - 1] + 2.7*tper
   end
   meas tran x_fall when vpi=0 fall=1 from=$&t0
   meas tran x_rise when vpi=0 rise=1 from=$&t0
@@ -263,7 +263,7 @@ while j <= nchg
   echo "close_o_$&k = $&close_o_ps"
   let j = j + 1
 end
-let tend = chg_t[nchg - 1] + 1.5*tper
+let tend = chg_t[nchg - 1] + 3.5*tper
 
 meas tran i_buf avg i(Vbuf) from=$&tsw to=$&tend
 meas tran i_pi avg i(Vpi) from=$&tsw to=$&tend
