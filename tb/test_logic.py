@@ -15,6 +15,7 @@ from cocotb.triggers import FallingEdge, First, ReadOnly, RisingEdge, Timer  # n
 from loop import (CALFORCE, CONFIG, CTRL, ERRORS_E, ERRORS_O, EYE, H1, PH, PH_RESULT, PH_START, PHASE,  # noqa: E402
                   RAMP_STEPS, RESET_CODES, RESULT_E, SEARCH_E, SEARCH_O, SHIFT, STATUS, TIMEOUT_CAL, TIMEOUT_LOCK,
                   TIMEOUT_PHASE, TIMEOUT_SEARCH, TRIM, Loop, apb, now_us, ph_distance, read_codes, reset, train)
+from model.channel import UI  # noqa: E402
 from model.frontend import PHASE_CODES, SLICERS, TRIM_ZERO, FrontEnd  # noqa: E402
 from model.words import TURN_BITS, Link, largest_shift, margins_mv, window_codes  # noqa: E402
 
@@ -67,7 +68,7 @@ def turned(codes):
         for half in ("even", "odd"):
             table = data["code_cursors_mv"][half]
             instants = data["code_sample_ps"][half]
-            period_ps = (instants[1] - instants[0]) * PHASE_CODES
+            period_ps = 2 * UI * 1e12
             new_table, new_instants = [], []
             for code in range(PHASE_CODES):
                 old = code - codes
