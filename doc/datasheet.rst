@@ -533,17 +533,22 @@ Lane results
 One script, ``bench/lane.py``, is both the ``model`` and the ``lane`` bench.
 At its corner it runs the block decks through the corner's PDK header and
 the lane netlist: the front end's AC response (``ctle_response``), slicer
-noise (``latch_noise``), the clock path delay and TG lead (``clock_path``,
-``tg_lead``), latch clock-to-Q (``latch_tcq``), the trim, h1 and shift steps
+noise (``latch_noise``), the TG closes of every eighth phase code and the TG
+lead (``clock_path``, ``tg_lead``), latch clock-to-Q (``latch_tcq``), the trim, h1 and shift steps
 with the slicer offsets (``dac_steps``), and the droop clock-to-Q change
 (``droop``). It builds the statistical model from those figures, runs the RTL
 training in Icarus closed around the model's words generator (seed 1), and
-prints the eye, the training time and the codes. As the lane bench it goes
-on to the whole transistor lane:
+prints the eye, the training time and the codes. The lane bench runs only the
+decks that its training and comparison read, without ``latch_tcq`` and
+``droop``, whose figures feed only the model bench's eye, and goes on to the
+whole transistor lane:
 
-- the bench clock phase puts the even sampling instant at the model's eye
-  centre, from the clock path delay measured at that corner;
-- the trained trims and h1 codes drive the lane, with the shift at 64;
+- the bench's I and Q clocks start at one fixed phase at every corner (the
+  I clock's first rising edge at 0 ps, the transmitter's first symbol at
+  3 ns), so only the trained phase code places the sampling instants;
+- the trained trims, h1 codes and phase code ``ph`` drive the lane, with the
+  shift at 64, and the model takes that code's sampling instants from the
+  clock-path deck at the corner;
 - the transmitter holds zero differential through the operating point and
   3 ns of idle, then sends 250 PRBS7 bits through the channel and pads;
 - the deserialised bits are compared with those sent after the channel
