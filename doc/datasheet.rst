@@ -1851,7 +1851,7 @@ resize.
 Bench CPU time
 --------------
 
-.. list-table:: Time a corner, s, from the clean CI run of 226ab3b
+.. list-table:: Time a corner, s, from the clean CI run of 991774d
    :header-rows: 1
 
    * - Bench
@@ -1861,73 +1861,49 @@ Bench CPU time
      - ff -40 °C
      - Budget
    * - ``model``, CPU (``cpu_s``)
-     - 282
-     - 278
-     - 275
-     - **311**
+     - **438**
+     - **444**
+     - **439**
+     - **455**
      - 300
    * - ``lane``, CPU (``cpu_s``), model stages included
-     - **965**
-     - **920**
-     - **966**
-     - **1039**
-     - 900
+     - **1828**
+     - **1785**
+     - **1784**
+     - **1932**
+     - 1100
    * - ``lane``, of which the 250-bit transient (``cpu_lane_s``)
-     - 664
-     - 618
-     - 666
-     - 702
+     - 1447
+     - 1396
+     - 1403
+     - 1506
      -
+   * - ``pi``, wall
+     - **328**
+     - **314**
+     - **336**
+     - **392**
+     - 300
    * - ``droop``, wall
-     - 159
-     - 168
-     - 144
-     - 143
+     - **258**
+     - **262**
+     - **200**
+     - **210**
      - 180
-   * - ``loop``, wall, ``lane.toml`` and ``dfe_half.toml``
+   * - ``loop``, wall, ``lane.toml``
      -
-     - **441**, **439**
-     - **464**, **452**
+     - **620**
+     - **656**
      -
      - 180
-   * - ``offset``, 24 samples, wall
-     - 294
-     -
-     -
-     -
-     - 600
    * - ``logic`` (no corners), wall
-     - 47
+     - 89
      -
      -
      -
      - 120 with ``reset``
-   * - ``reset`` (no corners), wall
-     - 1
-     -
-     -
-     -
-     - 120 with ``logic``
    * - ``flow`` (shown at tt), CPU (``cpu_s``)
-     - 1038
-     -
-     -
-     -
-     -
-   * - fault ``ctle_cs_open`` (``model``), CPU
-     -
-     - 205
-     - 203
-     -
-     -
-   * - fault ``latch_droop`` (``droop``), wall
-     - 61
-     - 62
-     - 64
-     - 68
-     -
-   * - fault ``cal_whole_word`` (``logic``), wall
-     - 12
+     - 1830
      -
      -
      -
