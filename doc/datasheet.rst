@@ -1915,12 +1915,15 @@ times. Each is one ngspice thread, and the run had about eight busy threads
 on 8 cores, so a wall time is an upper bound on that run's CPU time. Figures
 in bold are over their budget.
 
-The whole CI run (``.ci/run`` on a clean clone of 226ab3b with an empty
-``HOME``, nothing else on the machine) took 25.0 minutes on 8 cores and
-154.8 CPU minutes (user), against a 30-minute aim. Tests and sign-off took
-24 minutes of that, and all 203 tests passed. The clean CI run of c141f15,
-which shared the machine with other jobs, took 29.6 minutes and gave the
-same row figures.
+The whole CI run (``.ci/run`` on a clean clone of 991774d with an empty
+``HOME``) took 50.0 minutes on 8 cores and 283 CPU minutes (user), against
+a 30-minute and 175 CPU-minute aim, so both are missed. For its first 40
+minutes one or two development lane runs shared the machine. Tests and
+sign-off took 49 minutes, and all 307 tests passed. The lane transient is
+twice as long as before with the phase interpolator in the clock path, the
+flow's CPU grew with the larger logic (6974 cells), and the pi bench adds
+about 23 wall minutes at four corners. The clean CI run of 226ab3b, before
+the phase interpolator, took 25.0 minutes and 154.8 CPU minutes.
 
 Earlier CI runs give the scale. Before the layout the CI run took 13.8
 minutes and 80 CPU minutes. With the drawn block before the resize (commit
