@@ -32,6 +32,9 @@ TRAINING_MINUTES = 10
 PAD_MEAN_LIMIT_MV = 5.0
 PAD_MEMORY = 40              # bits of channel tail fitted out of the pad mean
 MAX_STEP = "10p"             # against 5 ps, moves the slicer input by 2.2 mV at most and saves a third of the CPU
+# The transmitter's corners land within a few fs of the I clock's, and ngspice restarts each such pair
+# from a sub-fs step that takes about 17 points to grow back, so breakpoints closer than this are merged.
+MIN_BREAK = "10f"
 
 CONFIG = "signoff/lane.toml"
 MODEL_DECKS = list(build.NEEDED)        # the decks whose figures the model reads
@@ -407,6 +410,7 @@ def lane_deck(config, title, levels, stop, codes, probes, hold=0.0, meters=()):
         "xrx " + " ".join(nodes) + " rx_lane",
         "",
         f".save {' '.join(probes.values())}",
+        f".options minbreak={MIN_BREAK}",
         f".tran 1p {stop * 1e9:.4f}n 0 {MAX_STEP}",
         ".control",
         "set wr_singlescale",
