@@ -1,3 +1,173 @@
+Lane transient time
+~~~~~~~~~~~~~~~~~~~
+
+The lane bench's 250-bit transistor transient (``cpu_lane_s``) took 1396 to
+1506 s of CPU a corner in the clean CI run of 991774d, about twice its time
+before the phase interpolator entered the clock path (618 to 702 s in the
+clean CI run of 226ab3b). Since 9bac496 the lane holds two 150 µA clkbufs,
+the pi (313 devices) and clk2cmos in place of two 2 mA clkbufs, and the
+bench drives an I and a Q clock.
+
+We ran 20 ns copies of that run's ``tt_27C_1v80`` lane deck (``.tran 1p 20n
+0 10p``, its own ``.spiceinit``, one thread) and read ngspice's statistics
+with ``rusage all``. Every deck is schematic with the DFE halves extracted.
+The points and iterations do not depend on the machine's load.
+
+.. list-table:: 20 ns of the tt lane deck, plain ngspice
+   :header-rows: 1
+
+   * - Deck
+     - Equations
+     - Time points
+     - Newton iterations
+   * - As run in CI
+     - 7899
+     - 3603
+     - 12455
+   * - Pre-pi clock path: two 2 mA clkbufs into clk2cmos, one bench clock
+       through 50 ohm
+     - 6100
+     - 3204
+     - 11343
+   * - As run in CI, pi decode removed and its gate lines held (diagnosis)
+     - 6905
+     - 3603
+     - 12422
+   * - As run in CI, clkbuf MIM loads removed (diagnosis)
+     - 7899
+     - 3603
+     - 12308
+   * - Pre-pi clock path, ``minbreak=10f``
+     - 6100
+     - 2353
+     - 9289
+   * - ``minbreak=10f``
+     - 7899
+     - 2773
+     - 10326
+   * - ``minbreak=10f``, KLU
+     - 7899
+     - 2773
+     - 10322
+
+Run side by side, the first three decks took 244, 156 and 198 s of
+transient CPU. In a second set run side by side, the deck as run in CI, the
+deck with ``minbreak=10f`` and the deck with ``minbreak=10f`` and KLU took
+286, 237 and 140 s, of which the factor and solve steps took 105, 88 and
+17 s.
+
+No node forces a small step. No point was rejected, and the step sits at
+the 10 ps limit except just after a breakpoint. Removing the pi's decode or
+the clkbufs' MIM loads leaves exactly the same 3603 points. The time
+doubled for three reasons:
+
+- Each Newton iteration costs 43 % more (19.6 against 13.7 ms), because the
+  clkbufs and the pi add 1799 equations. The pi's decode is static during
+  the run but holds 994 of them and 19 % of the transient time.
+- The Q clock adds four breakpoints a period. After each, ngspice restarts
+  from a tenth of its step and needs about four points to return to 10 ps,
+  which gives 18 % more points (2773 against 2353).
+- The bench's I clock now starts at phase 0 and the transmitter at 3 ns, so
+  their corners fall on the same 1/3 ns grid. The clock period was written as
+  666.6667 ps and the PWL corners to 1 fs, so each pair lay 0.1 to 4 fs
+  apart. ngspice kept both breakpoints of a pair and restarted from a sub-fs
+  step, which took about 17 points to grow back to 10 ps. More than a
+  quarter of the points of the CI deck were below 1 ps. The bench before
+  9bac496 placed its clock at the model's phase, off the transmitter's
+  grid.
+
+Together that is 34 % more iterations at 43 % more each, a factor of 1.92.
+
+Changes
+^^^^^^^
+
+- The lane deck sets ``.options minbreak=10f``, so breakpoints closer than
+  10 fs are merged, and ``bench/parts/quad_clock.spice`` writes its period
+  as 666.666667 ps, so a pair stays within 1 fs for the whole run. An
+  attempt with exact corners stopped ngspice
+  (`Lane deck stopped by exact clock and data breakpoints
+  <failures/lane-exact-breakpoints.md>`__).
+- The lane deck uses the KLU solver (``.options klu``), which factors and
+  solves the lane's matrix about five times faster than the default sparse
+  solver. The operating point then takes another gmin path (source stepping
+  at ``ff_m40C_1v89``) and converges at every corner.
+
+.. list-table:: Lane, ``signoff sim signoff/lane.toml lane --corner C --out build/work/lanecpu/NAME``
+   :header-rows: 1
+
+   * - Figure
+     - tt, CI
+     - tt, minbreak
+     - tt, minbreak and KLU
+     - ss -40 °C, CI
+     - ss -40 °C, minbreak
+     - ss -40 °C, minbreak and KLU
+   * - Errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Sampling margin, mV (``margin_mv``)
+     - 227.159
+     - 227.155
+     - 227.149
+     - 283.460
+     - 283.461
+     - 283.461
+   * - Model agreement, % (``margin_error_pct``)
+     - 8.974
+     - 8.972
+     - 8.970
+     - 2.593
+     - 2.593
+     - 2.593
+   * - Energy, pJ/bit (``energy_pj_per_bit``)
+     - 18.0072
+     - 18.0073
+     - 17.9985
+     - 15.7896
+     - 15.7896
+     - 15.7896
+   * - Sampling error, ps (``sampling_error_ps``)
+     - 3.236
+     - 3.224
+     - 3.268
+     - -0.123
+     - -0.127
+     - -0.127
+   * - Time points of the transient
+     - 16080
+     - 11926
+     - 11926
+     - 16080
+     - 11926
+     - 11926
+   * - Transient CPU, s (``cpu_lane_s``)
+     - 1447
+     - 925
+     - 564
+     - 1403
+     - 970
+     - 593
+
+The CI columns are from the clean CI run of 991774d, with eight busy threads
+on 8 cores. The others are ``signoff sim`` runs of the same commit in a
+clean worktree with the change, on this machine shared with other runs. The
+CI tt deck, run as plain ngspice on this machine, took 1126 s of CPU.
+The phase code and the trim and h1 codes are the same in every run. With
+KLU the operating point at tt converges on another state of the latches,
+and the supply current differs by about 0.05 % through the run. At
+``ff_m40C_1v89`` the CI deck with both changes, run as plain ngspice, took
+625 s of CPU against 1506 s in CI. Its TG closes moved by at most 0.06 ps
+and the slicer input at them by at most 0.03 mV.
+
+A 15 or 20 ps largest step (both with ``minbreak=10f``) was not kept. It cut
+the 20 ns deck's points to 2109 and 1877 and its iterations to 8298 and
+7678, but the TG closes moved by 0.93 and 1.80 ps and the slicer input at
+them by 0.96 and 2.03 mV, so the step stays at 10 ps.
+
 Loop, droop and offset bench time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
