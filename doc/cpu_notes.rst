@@ -159,9 +159,11 @@ CI tt deck, run as plain ngspice on this machine, took 1126 s of CPU.
 The phase code and the trim and h1 codes are the same in every run. With
 KLU the operating point at tt converges on another state of the latches,
 and the supply current differs by about 0.05 % through the run. At
-``ff_m40C_1v89`` the CI deck with both changes, run as plain ngspice, took
-625 s of CPU against 1506 s in CI. Its TG closes moved by at most 0.06 ps
-and the slicer input at them by at most 0.03 mV.
+``ff_m40C_1v89`` and ``ss_100C_1v71`` the CI decks with both changes, run
+as plain ngspice, took 625 and 536 s of CPU against 1506 and 1396 s in CI.
+Their TG closes moved by at most 0.06 and 0.12 ps and the slicer input at
+them by at most 0.03 and 0.36 mV (0.12 mV rms at ``ss_100C_1v71``), and the
+supply current by 0.0001 and -0.06 %.
 
 A 15 or 20 ps largest step (both with ``minbreak=10f``) was not kept. It cut
 the 20 ns deck's points to 2109 and 1877 and its iterations to 8298 and
