@@ -19,7 +19,7 @@ Xclock ckip ckin ckqp ckqn quad_clock phase=0
 * CLOCK PATH
 Xbufi ckip ckin cbip cbin vdd_buf vss vbn clkbuf
 Xbufq ckqp ckqn cbqp cbqn vdd_buf vss vbn clkbuf
-Xpi cbip cbin cbqp cbqn c6 c5 c4 c3 c2 c1 c0 pip pin vdd_pi vss vbn pi
+Xpi cbip cbin cbqp cbqn c6 c5 c4 c3 c2 c1 c0 dck pip pin vdd_pi vss vbn pi
 Xc2c pip pin tge tgeb tgo tgob dck dckb vdd_c2c vss vbn clk2cmos
 
 * PHASE CODE

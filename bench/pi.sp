@@ -4,41 +4,68 @@ pi: quadrature clock through the I and Q clkbufs and the phase interpolator into
 .include bench/parts/pi_code.spice
 .include bench/parts/pi_path.spice
 
+* SOLVER
+* KLU, and the code and clock corners that fall within 10 fs merged into one breakpoint. On the tt deck
+* KLU alone moved dnl_lsb by 0.002 steps and saved a fifth of the CPU.
+.options klu minbreak=10f
+
+* START-UP
+* clk2cmos is AC coupled and dck clocks the pi's own code, so the pi output starts at its common mode from
+* a first operating point, as in the clock path deck. Without it dck missed edges for about 5 ns at tt.
+.param vcm=1.55
+.ic v(outp)={vcm} v(outn)={vcm}
+
 .control
+op
+let vcm = (v(outp) + v(outn))/2
+alterparam vcm = $&vcm
+reset
+setplot const
+
 * TIMING
-* Code n is set 0.1 of a period after the previous code's expected rising crossing and held one period and
-* one step. Its rising crossing one period later, the last before the next change, is the one measured.
+* The pi takes its code on the rising edge of dck. Code n is set 0.15 of a period after that edge and held
+* one period and one step. The next edge takes it, and the rising crossing after that one is measured.
 let tper = 666.6667e-12
 let lsb = tper/128
 let tedge = 40e-12
 let twarm = 4*tper
-let lead = 0.9*tper + lsb
 let vsup = @vdd[dc]
 let tmax = 15e-12
 
 * CODE 0 PHASE
 * A short run at code 0 finds where the output's rising crossing sits in the clock period at this corner.
 * The schedule is then built in the const plot, which the main transient still sees.
-tran 1p 2n 0 $&tmax
+tran 1p 4n 0 $&tmax
 let pim_wave = v(outp) - v(outn)
 let cross0 = -1
-meas tran cross0 when pim_wave=0 rise=1 from=1n
-if cross0 < 1e-9
+meas tran cross0 when pim_wave=0 rise=1 from=2.5n
+if cross0 < 2.5e-9
   echo "Error: pi bench: no rising crossing at code 0"
 end
+let vmid = vsup/2
+let dck0 = -1
+meas tran dck0 when v(dck)=$&vmid rise=1 from=$&cross0
+if dck0 < cross0
+  echo "Error: pi bench: no dck rise after the code 0 crossing"
+end
 set cross0_text = "$&cross0"
+set dck0_text = "$&dck0"
 setplot const
 let cross0 = $cross0_text - tper*floor($cross0_text/tper)
+let lead = 2*tper - ($dck0_text - $cross0_text) - 0.15*tper + lsb
 
 * CODE SCHEDULE
 * Change k sets code m (mod 128) in period p at twarm + p*tper + m*lsb + cross0 - lead. Changes 0 to 128
-* are the sweep. Then come 2-step moves across each quadrant boundary, up and down, with three periods
-* after each bench jump to the next boundary, and last one code in each quadrant held four periods.
+* are the sweep, from code 127 held through the warm-up, so every one of its 128 steps is a step between
+* neighbouring codes even where the units switch after the crossing that follows their clock edge. Then
+* come 2-step moves across each quadrant boundary, up and down, with three periods after each bench jump
+* to the next boundary, and last one code in each quadrant held five periods.
 compose runt_period values 131 133 135 137 140 142 144 147 149 151 154 156
 compose runt_code values 127 129 127 31 33 31 63 65 63 95 97 95
 compose runt_jump values 0 0 0 1 0 0 1 0 0 1 0 0
-compose held_period values 161 165 169 173
+compose held_period values 161 166 171 176
 compose held_code values 16 48 80 112
+let chg_start = 127
 let nsweep = 129
 let nrunt = length(runt_period)
 let nchange = nsweep + nrunt + length(held_period)
@@ -61,7 +88,7 @@ while k < nchange
   let chg_code[k] = code - 128*floor(code/128)
   let k = k + 1
 end
-let tstop = twarm + 178*tper
+let tstop = twarm + 182*tper
 .endc
 
 .include bench/parts/pi_codes.control
@@ -74,7 +101,7 @@ let pim_wave = v(outp) - v(outn)
 let pim_start = vector(nsweep)
 let k = 0
 while k < nsweep
-  let pim_start[k] = chg_t[k] + 0.1*tper
+  let pim_start[k] = chg_t[k] + lead - 0.5*tper
   let k = k + 1
 end
 let pim_tper = tper
@@ -82,14 +109,14 @@ source bench/parts/pi_measure.control
 
 * DUTY CYCLE AT CLK2CMOS
 * In the sweep every fall follows a code change, so the duty is taken at the held codes, from dck's high
-* time after the second and third rising crossings of each.
+* time after the third and fourth rising crossings of each, which the bench jump before them has left.
 let vmid = vsup/2
 let nheld = length(held_period)
 let duty = vector(2*nheld)
 let bad = pim_bad
 let k = 0
 while k < 2*nheld
-  let from = chg_t[nsweep + nrunt + floor(k/2)] + lead + (1 + k - 2*floor(k/2) - 0.5)*tper
+  let from = chg_t[nsweep + nrunt + floor(k/2)] + lead + (2 + k - 2*floor(k/2) - 0.5)*tper
   let pi_rise = -1
   meas tran pi_rise when pim_wave=0 rise=1 from=$&from
   let dck_rise = -1
@@ -120,10 +147,11 @@ meas tran i_pi avg i(Vpi) from=$&sweep_from to=$&sweep_to
 let power_mw = -1e3*i_pi*vsup
 
 * NOMINAL TG PULSES
-* Code 0 holds for two periods after the sweep. The open pulses of each TG net there are the nominal ones.
+* Code 0 holds for two periods after the sweep has reached it. The open pulses of each TG net there are the
+* nominal ones.
 let ppl_gap_lo = 0
 let ppl_gap_hi = 2*tper
-let ppl_from = chg_t[nsweep - 1] + 0.5*tper
+let ppl_from = chg_t[nsweep - 1] + lead - 0.5*tper
 let ppl_to = ppl_from + 1.5*tper
 let nominal = vector(4)
 let net = 0
@@ -151,7 +179,8 @@ while net < 4
 end
 
 * MOVES ACROSS THE QUADRANT BOUNDARIES
-* Every TG pulse and divider period from one period before each move to two after it. Bench jumps are left out.
+* Every TG pulse and divider period from one period before each move reaches the output to two after it.
+* Bench jumps are left out.
 * A divider period missing from the window counts as a slip.
 let share_min = 1
 let share_max = 0
@@ -160,7 +189,7 @@ let moves = 0
 let m = 0
 while m < length(runt_period)
   if runt_jump[m] = 0
-    let at = chg_t[nsweep + m]
+    let at = chg_t[nsweep + m] + lead - tper
     let net = 0
     while net < 4
       if net = 0

@@ -17,7 +17,7 @@ Xclock ckip ckin ckqp ckqn quad_clock phase=0
 * The pi sits at code 0, which takes the I clock; the gap does not depend on the code.
 Xbufi ckip ckin cbip cbin vdd vss vbn clkbuf
 Xbufq ckqp ckqn cbqp cbqn vdd vss vbn clkbuf
-Xpi cbip cbin cbqp cbqn 0 0 0 0 0 0 0 pip pin vdd vss vbn pi
+Xpi cbip cbin cbqp cbqn 0 0 0 0 0 0 0 dck pip pin vdd vss vbn pi
 Xc2c pip pin tge tgeb tgo tgob dck dckb vdd vss vbn clk2cmos
 Cdck dck vss 60f
 Cdckb dckb vss 60f

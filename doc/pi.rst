@@ -14,11 +14,17 @@ Within a quadrant the weight is a thermometer code of c4..c0, decoded inside
 the block with CMOS logic. In odd quadrants the weight is folded (c4..c0 xor
 c5), so it counts down, and a bus changes pair only at a boundary where the
 fold leaves it empty. Each code step therefore moves exactly one unit, across
-the quadrant boundaries too, and the phase is monotonic by construction. The
-thermometer is decoded in rows of four units: a column term (the two low
-folded bits) steers each unit to its row's hi or lo node, and a row term (the
-three high folded bits) sends each row node to bus x or bus y. Every unit thus
-sees two switch levels and a bus select above it.
+the quadrant boundaries too, and the phase is monotonic by construction. Row
+terms (the three high folded bits) and column terms (the two low ones) feed
+one decode gate a unit, t_k = g_p + g_(p-1).b_r for row p and column r.
+
+Every unit has its own dynamic flop on the rising edge of ``ck`` (clk2cmos's
+dck) and its own switch pair straight onto bus x or bus y. A code step thus
+moves one unit at one instant, a fixed time after the output's own crossing,
+however long its decode path took and wherever that instant falls against the
+next crossing. The fixed unit's and the buses' selects are taken on the same
+edge. The pi's code therefore takes effect one or two output crossings after
+the dck edge that takes it, depending on the corner.
 
 Ports
 ^^^^^
@@ -41,6 +47,10 @@ Ports
    * - ``c4`` .. ``c0``
      - in
      - weight within the quadrant, CMOS, c0 least significant
+   * - ``ck``
+     - in
+     - retiming clock, CMOS (dck from clk2cmos); the code must be stable from
+       0.15 of a period after its rising edge to that edge a period later
    * - ``outp``, ``outn``
      - out
      - interpolated clock, CML, into clk2cmos
@@ -110,7 +120,7 @@ Design notes
   kohm res_high_po and a 1 pF MIM capacitor, so that the drain steps at each
   code change neither reach the shared vbn nor come back to the units.
 - Pairs and headroom. The pairs are lvt (16 um each) to leave room for the
-  two switch levels and the bus select between the tail and the units at
+  unit switch and the bus select between the tail and the units at
   ss_m40C_1v71.
 - Loads and swing. The loads are 380 ohm res_high_po at tt. With 1.57 mA the
   output swings about 0.45 to 0.55 V a side into the 200 fF coupling
@@ -121,12 +131,18 @@ Design notes
   following the pairs' code-dependent gate load. Together they take 0.53 mW
   at tt against 7.2 mW for the two clkbufs of the old clock path.
 - Decode. Each folded bit drives the row and column terms through a
-  two-inverter buffer (5 um and 10 um at the output), because the row terms of
-  one folded bit present about 60 um of gate and a pass gate alone would take
-  most of a period to swing them. The row and column terms are
-  three to four times minimum size and drive their lines through their own
-  inverters. The bus selects rise fast and fall slowly, so a bus is never left
-  open while it changes pair.
+  two-inverter buffer (5 um and 10 um at the output), and the terms drive the
+  31 unit gates directly. The decode only has to settle between two dck
+  edges, which it does with 0.15 of a period to spare at ss_m40C_1v71.
+- Retiming. 37 dynamic flops (31 units, four fixed-unit selects, two bus
+  selects) share one local clock buffer on dck. Each unit's flop drives its
+  switch pair through two inverters that rise fast and fall slowly, so a
+  unit always has a bus while it moves.
+- Bus selects. Each select is 12 um (about 0.15 V at the full 1.5 mA), and a
+  half-size dummy on the same tail, driven by the complementary line, takes
+  the charge that the select's gate swing would kick into the pair tail.
+  The select lines fall fast and rise slowly, so an empty bus never joins
+  two tails while it changes pair.
 
 Bench
 ^^^^^
@@ -134,19 +150,25 @@ Bench
 ``bench/pi.sp`` feeds the bench quadrature clock (I and Q at 1.5 GHz through
 50 ohm a side with 40 ps edges) through the two clkbufs into ``pi``, then into
 clk2cmos with the TG loads of the clock path bench and the deserialiser's
-first divider on dck and dckb. vbn comes from the bias block. Each code bit
-comes from a source with 40 ps edges through 50 ohm into the two devices of
-the kit's ``sky130_fd_sc_hd__inv_2``. A short first run at code 0 finds the
-output's rising crossing at the corner. After a warm-up of four periods, one
-transient holds every code for one period plus one step, from code 0 to 127
-and back to 0. Each code is set 0.1 of a period after the previous code's
-expected rising crossing, as the logic would change it, and the rising
-crossing one period later is the one measured for that code. It is taken as
-the last rising crossing before the next code change, so a runt while the
-code settles is passed over and counted by the pulse figures instead. After
+first divider on dck and dckb, and dck clocks the pi's own code. vbn comes
+from the bias block. Each code bit comes from a source with 40 ps edges
+through 50 ohm into the two devices of the kit's ``sky130_fd_sc_hd__inv_2``.
+The pi output starts at its common mode from a first operating point, as in
+the clock path deck, because clk2cmos is AC coupled and a dck that misses
+edges would leave the code untaken. A short first run at code 0 finds the
+output's rising crossing and the dck edge that follows it at the corner.
+After a warm-up of four periods at code 127, one transient holds every code
+for one period plus one step, from code 0 to 127 and back to 0. Each code is
+set 0.15 of a period after a rising edge of dck, the next edge takes it, and
+the rising crossing after that edge is the one measured for that code. It is
+taken as the last rising crossing in a window of one period around its
+expected time, so a runt while the code settles is passed over and counted by
+the pulse figures instead. Where the units switch only after that crossing
+(the slow corners) each crossing shows the code before, and starting from
+code 127 keeps every measured step a step between neighbouring codes. After
 the sweep come 2-step moves across every quadrant boundary in both directions
 (31 to 33 and back, 63 to 65 and back, 95 to 97 and back, 127 to 1 and back),
-and last codes 16, 48, 80 and 112 are held for four periods each.
+and last codes 16, 48, 80 and 112 are held for five periods each.
 
 The crossing times give the step of each code against one step (a period over
 128), including the step from 127 back to 0, and the INL against the line of
@@ -154,7 +176,7 @@ that slope with the offset that centres the error. ``dnl_lsb`` and
 ``inl_lsb`` are the largest magnitudes over all 128 codes. In the sweep every
 falling crossing follows a code change, so ``duty_error_ps`` is taken at the
 four held codes: the largest difference between dck's high time and half a
-period after their second and third rising crossings. ``power_mw`` is the
+period after their third and fourth rising crossings. ``power_mw`` is the
 pi's own supply over the sweep, with a code change every period. Around each tested
 move, ``tg_pulse_min_pct`` and ``tg_pulse_max_pct`` give the narrowest and
 widest open pulse of the four TG nets against the same net's pulse at a held
@@ -177,78 +199,71 @@ Figures
      - ff_m40C_1v89
      - Limit
    * - DNL, steps (``dnl_lsb``)
-     - 1.01
-     - 4.05
-     - 12.5
-     - 2.88
+     - 0.537
+     - 0.502
+     - 0.504
+     - 0.725
      - at most 0.5
    * - INL, steps (``inl_lsb``)
-     - 1.40
-     - 2.99
-     - 8.50
-     - 2.54
+     - 1.11
+     - 1.06
+     - 0.87
+     - 2.51
      - at most 2
    * - Duty-cycle error at dck, ps (``duty_error_ps``)
-     - 12.2
-     - 20.0
-     - 72.8
-     - 31.0
+     - 11.3
+     - 21.9
+     - 155
+     - 12.1
      - at most 5
    * - Pi power, mW (``power_mw``)
-     - 4.12
-     - 3.76
-     - 3.76
      - 4.53
+     - 4.13
+     - 4.12
+     - 4.99
      - at most 4 at tt
    * - Narrowest TG pulse, % of nominal (``tg_pulse_min_pct``)
-     - 26.2
-     - 64.2
-     - 48.9
-     - 23.6
+     - 50.4
+     - 80.5
+     - 75.6
+     - 43.9
      - at least 90
    * - Widest TG pulse, % of nominal (``tg_pulse_max_pct``)
-     - 155
-     - 314
-     - 388
-     - 304
+     - 148
+     - 268
+     - 279
+     - 159
      - reported
    * - Divider slips (``div_slips``)
-     - 10
+     - 8
      - 6
      - 8
      - 8
      - 0
    * - CPU, s
-     - 284
-     - 270
-     - 280
-     - 333
+     - 347
+     - 339
+     - 350
+     - 409
      - at most 300
 
-Only the INL at tt is met. The figures come from the design committed with
-this section and the bench above, which sets each code 0.1 of a period after
-the previous crossing. At tt every step lies between 0.08 and 2.01 steps. At the
-slow corners every step that leaves a row from its top still comes out
-negative and the next one large, about -2.5 and +4.5 in every quadrant, and
-at ss_m40C_1v71 some pairs reach -11.5 and +13.4 (codes 47 and 48), because
-the row terms there settle in about a period
-(doc/failures/pi-odd-quadrant-steps.md). The same bench on the decode without
-the fold buffers gave ``dnl_lsb`` 6.66, 4.98, 9.31 and 9.97 and ``inl_lsb``
-3.49, 3.92, 5.59 and 5.10 at tt, ss_100C, ss_m40C and ff. The duty error is
-taken at four held codes and is the clock path's own. The power includes a
-code change every period, and rose at tt from 3.77 to 4.12 mW with the
-fold buffers. The CPU times are for the four corners run side by
-side with another lane bench on the machine. A copy of the bench with a 10 ps
-largest step and a twelve-period warm-up at tt_27C_1v80 (schematic) moved
-``dnl_lsb`` by 0.013 and ``inl_lsb`` by 0.033 steps and no code's step by
-more than 0.11, on a decode with a local inverter on both polarities of each bit.
+The INL is met at tt and both slow corners, and every DNL is missed. Inside a
+quadrant the steps lie between 0.74 and 1.36 at tt and the slow corners; the
+largest steps sit next to a quadrant boundary (1.50 from code 96 to 97 at
+both slow corners). At ff_m40C_1v89 the mid-quadrant steps reach 1.72 and the
+quadrant ends 0.58, a bow of 2.51 steps, because the fast corner's clkbuf
+edges and lvt pairs make the mix switch more than interpolate. The attempts
+are in ``doc/failures/pi-switch-timing.md``. The same bench with the
+solver's default instead of KLU gave the same figures to six digits and took
+a quarter more CPU. The duty error is taken at four held codes; at
+ss_m40C_1v71 dck's high time comes out 34 to 155 ps short of half a period,
+which is not understood yet. The power includes a code change every period.
+The CPU times are user time with about eight busy threads on 8 cores.
 
-The planted decode fault (unit 10 on the column 0 term instead of its own)
-was run on a patched copy of the earlier decode and bench at tt_27C_1v80
-(schematic), and has not been rerun with this one. It adds a step pair of
-+1.15 and -1.01 in row 2 of the first and third quadrants and raises
-``inl_lsb`` from 1.44 to 1.94, but ``dnl_lsb`` stays at 1.26, because the
-design without the fault already misses that row by more.
+The planted decode fault (unit 10 on the column 0 term instead of its own,
+``tests/faults/pi_decode.patch``) on a patched copy at tt_27C_1v80
+(schematic) raises ``dnl_lsb`` from 0.537 to 1.16 steps. It is not a fault
+check yet, because the row is missed without it.
 
 .. figure:: pi_ss_100C_1v71.png
 
@@ -259,8 +274,8 @@ Whole turn
 ^^^^^^^^^^
 
 ``bench/pi_turn.sp`` (``make pi-turn``, outside CI) turns the code through
-all 128 steps, one step every eight periods, each set 0.38 of a period before
-the new code's expected crossing, and reports the narrowest and widest TG
+all 128 steps, one step every eight periods, each set 0.15 of a period after
+a rising edge of dck as in the pi bench, and reports the narrowest and widest TG
 pulse over the turn against the pulse at code 0 and the divider's periods and
 slips.
 
@@ -280,6 +295,8 @@ slips.
    * - CPU, s
      - 1422
 
+The whole turn was run on the pi before its units were retimed (the design
+of the clean CI run of 991774d) and has not been run again since.
 Single steps held for eight periods make no runt and keep the divider's count
 at this corner, so the runts in the pi bench come from the 2-step boundary
 moves alone.

@@ -21,7 +21,7 @@ XMcaln calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * CLOCK PATH
 xclkbufi ckip ckin cbip cbin vdd vss vbn clkbuf
 xclkbufq ckqp ckqn cbqp cbqn vdd vss vbn clkbuf
-xpi cbip cbin cbqp cbqn ph6 ph5 ph4 ph3 ph2 ph1 ph0 pip pin vdd vss vbn pi
+xpi cbip cbin cbqp cbqn ph6 ph5 ph4 ph3 ph2 ph1 ph0 dck pip pin vdd vss vbn pi
 xclk2cmos pip pin tge tgeb tgo tgob dck dckb vdd vss vbn clk2cmos
 
 * DFE HALVES

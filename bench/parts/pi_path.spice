@@ -10,7 +10,7 @@ Xbias iref vdd vss vbn bias
 Xclk ckip ckin ckqp ckqn quad_clock
 Xbufi ckip ckin ip in vdd vss vbn clkbuf
 Xbufq ckqp ckqn qp qn vdd vss vbn clkbuf
-Xpi ip in qp qn c6 c5 c4 c3 c2 c1 c0 outp outn vdd_pi vss vbn pi
+Xpi ip in qp qn c6 c5 c4 c3 c2 c1 c0 dck outp outn vdd_pi vss vbn pi
 Xc2c outp outn tge tgeb tgo tgob dck dckb vdd vss vbn clk2cmos
 Xdiv dck dckb div divb vdd vss div2
 Cdck dck vss 60f

@@ -1,0 +1,34 @@
+# Unit switching near the measured crossing
+
+Run: `signoff sim signoff/lane.toml pi --corner CORNER` at all four corners, schematic.
+
+## Retimed row and column terms
+
+What was tried: the code is taken by dynamic flops on the rising edge of dck (the pi gained a `ck` port), placed after the row, column, bus-select and fixed-unit terms, so that a code change reaches the units at one instant however long its decode took. The bench sets each code 0.15 of a period after a dck edge and measures the crossing after the next edge.
+
+What was seen: dnl_lsb 2.91, 0.98, 1.05 and 1.27, inl_lsb 2.20, 1.60, 1.17 and 1.81 at tt, ss_100C, ss_m40C and ff. The slow corners went from 4.05 and 12.5 steps to about 1. At tt every step that crosses a row came out near -0.8 or +2.8, in a pattern that repeated every four codes.
+
+Cause: a probe of codes 3, 4, 5, 39, 40 and 41, each held six periods at tt, showed every settled step between 0.9 and 1.3, but the first crossing after a row change off by +6.8 to -14 ps. The units switched only 20 to 70 ps before that crossing: dck follows the crossing by 290 ps at tt, the local clock buffer took 123 ps, the flop 105 ps and the line drivers 80 ps. A row change moves four units one way on the row switch and three back on the column switches, at slightly different instants, and the crossing caught that glitch. At the slow corners the same chain ends 100 to 160 ps after the crossing, so the next crossing saw a settled step (within 0.5 ps). The chain spreads by about 0.6 of a period from ff to ss_m40C_1v71, so no choice of edge or added delay keeps it clear of the crossing at every corner.
+
+## One flop a unit
+
+Fix: every unit has its own decode gate (t_k = g_p + g_(p-1).b_r), its own flop and its own switch pair straight onto bus x or bus y, so a code step moves exactly one unit at one instant, wherever that instant falls against the crossing. The row switches and the row and column line drivers are gone, which also takes one switch level out from under the pair tails. The pi grew from 463 to 756 devices.
+
+Figures: dnl_lsb 2.18, 1.01, 1.06 and (ff not run), inl_lsb 1.77, 1.30 and 0.80. Inside every quadrant the steps now lie between 0.79 and 1.58 at every corner run. What remained was the first step of the sweep (zero at the slow corners, because there the crossing that follows a flop edge still shows the previous code, so the bench's first step compared code 0 with itself) and the steps at the quadrant boundaries.
+
+Fix for the first step: the sweep now starts from code 127 held through the warm-up, so each of its 128 measured steps is a step between neighbouring codes whichever crossing first shows a code.
+
+## Bus selects at the boundaries
+
+With one flop a unit, the steps at the quadrant boundaries were left. A probe of codes 30 to 35 at tt (each held six periods) put the fixed unit's move 120 to 160 ps before the crossing and the bus y select 7 to 57 ps after it, and the first crossing after the boundary moved 3.1 ps backwards. The selects were 32 um switches whose gate swing kicks the pair tails, although the bus they move is empty.
+
+Tried, in order (dnl_lsb at tt, ss_100C, ss_m40C and ff):
+- Selects break before make, on the units' edge: 4.29, 0.82, 0.70 (ff not run). The kick still landed on the crossing at tt.
+- Selects taken on the falling edge of dck, half a period before the units, make before break: 1.02, 2.61, 2.95. At the slow corners the kick then landed 170 to 230 ps before a crossing.
+- The same with 12 um selects and a half-size dummy on each tail driven by the complementary line: 0.92, 0.59, 0.55 and 64.8 at ff, where the select's move landed on the output's falling crossing and made a runt that the measurement window took for the code's crossing.
+- The same with break-before-make selects: 0.90, 0.55, 0.43, and 65.1 at ff for the same reason.
+- Two-unit keepers and 1 um unit switches (a lighter bus): the settled step across each boundary grew to 1.84 steps at ss_m40C_1v71 (a probe of codes 30 to 35 held six periods), dnl_lsb 0.52 to 0.98 over the corners (0.94 and 0.98 at the slow ones).
+- 12 um selects with dummies, break before make, back on the units' edge, one-unit keepers and 2 um unit switches: 0.54, 0.50, 0.50 and 0.72, inl_lsb 1.11, 1.06, 0.87 and 2.51. This is the design committed with this note.
+- Source degeneration of the mixing pairs (106 ohm and 53 ohm a device), to straighten the fast corner's bow: the bow reversed at tt and ss_100C (inl_lsb 3.0 and 3.5 with 106 ohm, 1.8 and 2.3 with 53 ohm), and at ss_m40C_1v71 the smaller swing left dck without edges. Not kept.
+
+What remains: every corner misses dnl_lsb by a step or two near a boundary (largest steps 1.50 at ss_100C and ss_m40C, code 96 to 97), and at ff_m40C_1v89 the mid-quadrant steps reach 1.72, because the fast corner's clkbuf edges and lvt pairs make the mix switch more than interpolate (inl_lsb 2.51). The slow corners bow the other way, so neither the MIM load of the clkbufs nor a fixed pre-distortion of the unit sizes can straighten both.
