@@ -5,7 +5,6 @@ Slicer clock-to-Q under a latch-supply droop from the neighbour's current step
 .param vcm=1.45 vin=0.01 ecode=16 ocode=16
 .param istep=30m tstep=1n discharge=1
 .options noinit
-.options klu
 
 * SUPPLIES AND BIAS
 * vddl reaches the die through the bench package, and the neighbour's step lands on the die node
