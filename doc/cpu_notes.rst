@@ -330,3 +330,133 @@ moved by 0.26 and 0.25 mV (samples 5 and 19), half the 0.5 mV tolerance of
 the raw threshold search, and the other 22 by less than 0.002 mV. The trim
 codes are unchanged. The 24 samples, three at a time, took 882 s of CPU
 before and 850 s after.
+
+KLU and merged breakpoints in the deck benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We tried the lane transient's two changes on the other decks that CI runs:
+``loop`` and ``droop`` of ``signoff/lane.toml``, ``loop`` of
+``signoff/dfe_half.toml``, ``offset``, and the block decks that
+``bench/lane.py`` runs in the ``model`` and ``lane`` benches. A change was
+to be kept only where the CPU falls and every figure that the deck prints
+moves by less than 0.1 % of its value or a tenth of its limit's margin,
+whichever is tighter. No deck met both, so every deck stays on the default
+solver and breakpoint settings.
+
+Each deck was run once under ``signoff sim`` at its corner in a clean
+worktree of be33aa4, for example
+``signoff sim signoff/lane.toml droop --corner ff_m40C_1v89 -j 1``
+and ``signoff sim signoff/dfe_half.toml loop --corner ss_100C_1v71_rclow
+-j 1``. The offset deck ran with ``--samples 2`` and the block decks as
+``signoff sim signoff/lane.toml latch_tcq tg_lead dac_steps ctle_response
+--corner tt_27C_1v80 -j 1``, which assembles the same deck as
+``bench/lane.py``. Each ``run.sp`` was then run as plain ngspice twice side by side,
+once as written and once with ``.options klu`` after the title, on the same
+header and ``.spiceinit``. The CPU below is user time of those two runs on
+this machine, which was shared with other jobs. Every deck below holds the
+extracted DFE halves, and the other blocks are schematics.
+
+.. list-table:: Default solver against KLU, plain ngspice side by side
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - CPU before, s
+     - CPU with KLU, s
+     - Largest figure change
+   * - ``loop``
+     - ss 100 °C
+     - 210.5
+     - 185.8
+     - none (``slack_ps`` 44.5885)
+   * - ``loop``, ``dfe_half.toml``
+     - ss 100 °C, low R and C
+     - 236.5
+     - 211.0
+     - none (``slack_ps`` 37.0645)
+   * - ``loop``
+     - ss -40 °C
+     - 246.2
+     - 211.6
+     - ``slack_ps`` 63.0264 to 63.1625 (0.22 %)
+   * - ``droop``
+     - tt
+     - 72.1
+     - 60.3
+     - none
+   * - ``droop``
+     - ss 100 °C
+     - 73.1
+     - 63.3
+     - none
+   * - ``droop``
+     - ss -40 °C
+     - 84.7
+     - 86.8
+     - none
+   * - ``droop``
+     - ff -40 °C
+     - 80.3
+     - 72.6
+     - ``tcq_shift_ps`` 1.924 to 1.932 (0.42 %)
+   * - ``offset``, samples 1 and 2
+     - tt
+     - 18.7 (mean of six)
+     - 19.9 (mean of six)
+     - ``residual_mv`` 4.15284 to 4.15285
+   * - ``latch_tcq``
+     - tt
+     - 45.4
+     - 46.1
+     - none of its figures, ``dk`` 0.002 %
+   * - ``dac_steps``
+     - tt
+     - 38.8
+     - 38.7
+     - none
+   * - ``ctle_response``
+     - tt
+     - 6.1
+     - 6.5
+     - ``peak_db`` 0.002 %
+   * - ``tg_lead``
+     - tt
+     - 21.7
+     - 15.3
+     - ``ck_low_v`` 0.9256 to 0.9335 V (0.85 %)
+
+"None" means that every number the deck prints is equal to its last digit.
+The notes on each deck follow.
+
+- ``loop``: at ``ss_m40C_1v71`` the trim and threshold runs are unchanged
+  (replicas at -0.3125 mV), but in the loop run every measured instant moves
+  by up to 0.13 ps. The slack moved by 0.136 ps against a 0.063 ps
+  tolerance (setup 24.838 to 24.827 ps, decision settle 152.55 to
+  152.68 ps). KLU saved 11 to 14 % at all three corners. The earlier
+  trial at ``ss_100C_1v71_rclow`` (Select loop, above) had found it slower.
+- ``droop``: at ``ff_m40C_1v89`` the KLU operating point goes through
+  dynamic gmin stepping, and ``tcq_shift_ps`` moves by 0.008 ps against a
+  0.0019 ps tolerance (``tcq_quiet_ps`` 84.4405 to 84.3675 ps, ``droop_mv``
+  58.327 to 58.329 mV, trim codes 18 and 18 on both). At ``ss_m40C_1v71`` the
+  figures were equal but the CPU rose.
+- ``offset``: each of the two sample decks ran three times side by side.
+  KLU was slower in five of the six pairs (mean 19.9 against 18.7 s).
+- ``latch_tcq``, ``dac_steps`` and ``ctle_response``: no saving.
+- ``tg_lead``: 30 % less CPU, but the clock levels 150 ps before and after
+  the latch edge (``ck_low_v``, ``ck_high_v``) moved by 0.85 and 0.28 %,
+  and ``release_ps`` from 12.207 to 12.192 ps (0.12 %). Its ``tran 1p
+  2.4n`` has no step limit, so ngspice may take steps of up to 48 ps, and
+  the solver's rounding moves the time points. ``lead_ps`` and
+  ``lead_odd_ps``, which the model reads, moved by 0.085 and 0.074 %.
+- ``latch_noise`` was not tried. It runs ``.noise``, which needs
+  ``.options sparse``. ``clock_path`` is changed with the phase
+  interpolator and was not tried.
+
+``minbreak`` merges only breakpoints that fall within 10 fs of each other.
+In ``latch_tcq`` the end of one replica input's ramp falls on the start of
+the ``tgx`` fall at ``t0+UI-20p``. With ``.options minbreak=10f`` alone that
+deck at tt printed every figure unchanged, so no pair of breakpoints lay
+close enough to be merged and the option was not kept. In ``loop`` and
+``droop`` the data starts a quarter period before the first TG close, and
+the ``dac_steps`` clocks lie 20 ps apart. These decks were not run with
+``minbreak``.
