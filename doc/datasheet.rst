@@ -1945,25 +1945,29 @@ The phase interpolator's two rows are missed and stand in
 after those are known and not yet acted on, none of them fails a row, and
 the one stretch goal that is missed is listed first among them.
 
-- ``pi_dnl`` and ``pi_inl`` are missed: DNL 1.01, 4.05, 12.5 and 2.88 steps
-  and INL 1.40, 2.99, 8.50 and 2.54 steps at tt, ``ss_100C_1v71``,
+- ``pi_dnl`` and ``pi_inl`` are missed: DNL 0.537, 0.502, 0.504 and 0.725
+  steps and INL 1.11, 1.06, 0.87 and 2.51 steps at tt, ``ss_100C_1v71``,
   ``ss_m40C_1v71`` and ``ff_m40C_1v89`` (Phase interpolator), against 0.5
-  and 2. Steps in which a unit leaves a row of the weight decode settle
-  late, most at the cold slow corner, and the slow corners bow the phase.
-  The attempts are in ``doc/failures/pi-*.md``. The planted decode slip
-  waits in ``signoff/pending`` until the rows pass without it, because a
-  fault check needs a row that the clean design passes.
-- Every 2-step move across a quadrant boundary makes runts on the TG clocks
-  and slips the divider (6 to 10 slips at the four corners), because the
-  weight fold (``c4`` to ``c0`` xor ``c5``) passes through other weights
-  while ``c5`` and the low bits change together. The lane itself runs at a
-  static code and the model's words generator has no runts, so neither
-  sees it, but on a chip a slip during the phase step moves the stream by
-  two bits. The fix is a code that reaches the pi already folded (from
-  ``rx_ctrl``) or weights latched inside the pi on a safe clock edge
-  (``doc/failures/pi-boundary-runts.md``).
-- The duty-cycle error at ``dck`` is 12 to 73 ps at held codes against the
-  5 ps budget, and the pi draws 4.12 mW at tt in its bench against 4 mW.
+  and 2. With one decode gate, flop and switch pair a unit, the steps inside
+  a quadrant are even at every corner; the largest ones sit next to a
+  quadrant boundary, and at ff the mix bows by 2.5 steps. The attempts are
+  in ``doc/failures/pi-*.md``. The planted decode slip waits in
+  ``signoff/pending`` until the rows pass without it, because a fault check
+  needs a row that the clean design passes.
+- 2-step moves across a quadrant boundary still make runts on the TG clocks
+  and slip the divider (6 to 8 slips at the four corners). The lane itself
+  runs at a static code and the model's words generator has no runts, so
+  neither sees it, but on a chip a slip during the phase step moves the
+  stream by two bits (``doc/failures/pi-boundary-runts.md``).
+- The duty-cycle error at ``dck`` is 11 to 22 ps at held codes at tt,
+  ``ss_100C_1v71`` and ``ff_m40C_1v89`` and 155 ps at ``ss_m40C_1v71``,
+  against the 5 ps budget, and the pi draws 4.53 mW at tt in its bench
+  against 4 mW.
+- The pi takes its code on dck's rising edge. The logic's ``ph`` bits come
+  from flops on ``clk_187``, which dck itself clocks through the dividers,
+  so their arrival against that edge is fixed at each corner but has not
+  been timed. A bit that arrives at the edge would give one period of a
+  mixed code.
 - The clock-path deck measures every eighth code and the model interpolates
   the codes between (``doc/failures/clock-path-code-sweep.md``). Near code
   64 at ``ss_m40C_1v71`` the pi's phase is flat, and a measured code may

@@ -409,6 +409,7 @@ no row of theirs is in the locked limits.
        bench checks on every ``clk_187`` cycle of every case that no code
        move exceeds 2 steps, and ``make pi-turn`` runs the whole turn at
        ``ss_100C_1v71``. Both pi rows are still missed and stand in
-       ``signoff/pending``, and the boundary moves still make runts and
-       divider slips (Phase interpolator, and the failure notes
-       ``pi-odd-quadrant-steps.md`` and ``pi-boundary-runts.md``).
+       ``signoff/pending`` (DNL 0.50 to 0.73 steps, INL met but at ff), and
+       the boundary moves still make runts and divider slips (Phase
+       interpolator, and the failure notes ``pi-switch-timing.md`` and
+       ``pi-boundary-runts.md``).

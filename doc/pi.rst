@@ -138,11 +138,14 @@ Design notes
   selects) share one local clock buffer on dck. Each unit's flop drives its
   switch pair through two inverters that rise fast and fall slowly, so a
   unit always has a bus while it moves.
-- Bus selects. Each select is 12 um (about 0.15 V at the full 1.5 mA), and a
+- Bus selects. Each select is 32 um (about 60 mV at the full 1.5 mA), and a
   half-size dummy on the same tail, driven by the complementary line, takes
   the charge that the select's gate swing would kick into the pair tail.
   The select lines fall fast and rise slowly, so an empty bus never joins
-  two tails while it changes pair.
+  two tails while it changes pair. 12 um selects gave a smaller DNL at tt
+  (0.537 against 0.765 steps) but left the units less headroom, and at
+  ss_m40C_1v71 the clock path deck's TG closes then spanned more than a
+  period over the codes, which the model cannot use.
 
 Bench
 ^^^^^

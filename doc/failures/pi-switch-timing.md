@@ -32,3 +32,11 @@ Tried, in order (dnl_lsb at tt, ss_100C, ss_m40C and ff):
 - Source degeneration of the mixing pairs (106 ohm and 53 ohm a device), to straighten the fast corner's bow: the bow reversed at tt and ss_100C (inl_lsb 3.0 and 3.5 with 106 ohm, 1.8 and 2.3 with 53 ohm), and at ss_m40C_1v71 the smaller swing left dck without edges. Not kept.
 
 What remains: every corner misses dnl_lsb by a step or two near a boundary (largest steps 1.50 at ss_100C and ss_m40C, code 96 to 97), and at ff_m40C_1v89 the mid-quadrant steps reach 1.72, because the fast corner's clkbuf edges and lvt pairs make the mix switch more than interpolate (inl_lsb 2.51). The slow corners bow the other way, so neither the MIM load of the clkbufs nor a fixed pre-distortion of the unit sizes can straighten both.
+
+## Clock path closes at the cold slow corner
+
+Run: `signoff sim signoff/lane.toml frontend --corner ss_m40C_1v71` (the model's block decks, schematic, DFE halves extracted) with the design above.
+
+What was seen: the model stopped with "even TG closes span 669.4 ps, a period or more". The clock path deck's even closes at every eighth code advanced by 48 to 64 ps per eight codes inside each quadrant (41.7 ps expected) and by 1 to 3 ps across each quadrant boundary, although the pi bench at the same corner gives steps of 0.8 to 1.5 at the pi's output crossing. The pi before the retiming showed the same pattern, milder (span 645 ps, 17 to 21 ps across the boundaries). clk2cmos's delay there depends on the code, and its dck high time at held codes was 34 to 155 ps short of half a period.
+
+Fix so far: the bus selects went back to 32 um, which gives the units about 90 mV more headroom at the full bus. The span came out 666.3 ps (`signoff sim signoff/lane.toml clock_path --corner ss_m40C_1v71`), under a period by 0.4 ps, and the pi bench gave dnl_lsb 0.765 at tt and 0.546 at ss_m40C_1v71 (inl_lsb 0.91 and 0.57). The code dependence of clk2cmos at this corner is not understood yet and leaves the model no margin.
