@@ -192,7 +192,7 @@ on synthetic waveforms in ``tests/test_pi_measure.py`` and
 Figures
 ^^^^^^^
 
-.. list-table:: Phase interpolator (``signoff sim signoff/lane.toml pi --corner CORNER``, schematic)
+.. list-table:: Phase interpolator (bench ``pi`` in the clean CI run of 2984577, schematic)
    :header-rows: 1
 
    * - Figure
@@ -202,71 +202,68 @@ Figures
      - ff_m40C_1v89
      - Limit
    * - DNL, steps (``dnl_lsb``)
-     - 0.537
-     - 0.502
-     - 0.504
-     - 0.725
+     - 0.765
+     - 0.453
+     - 0.546
+     - 0.448
      - at most 0.5
    * - INL, steps (``inl_lsb``)
-     - 1.11
-     - 1.06
-     - 0.87
-     - 2.51
+     - 0.91
+     - 1.19
+     - 0.57
+     - 1.83
      - at most 2
    * - Duty-cycle error at dck, ps (``duty_error_ps``)
-     - 11.3
-     - 21.9
-     - 155
-     - 12.1
+     - 9.0
+     - 26.7
+     - 146
+     - 9.5
      - at most 5
    * - Pi power, mW (``power_mw``)
-     - 4.53
-     - 4.13
-     - 4.12
-     - 4.99
+     - 4.55
+     - 4.18
+     - 4.14
+     - 5.00
      - at most 4 at tt
    * - Narrowest TG pulse, % of nominal (``tg_pulse_min_pct``)
-     - 50.4
-     - 80.5
-     - 75.6
-     - 43.9
+     - 46.9
+     - 89.4
+     - 77.3
+     - 50.5
      - at least 90
    * - Widest TG pulse, % of nominal (``tg_pulse_max_pct``)
-     - 148
-     - 268
-     - 279
-     - 159
+     - 258
+     - 269
+     - 272
+     - 155
      - reported
    * - Divider slips (``div_slips``)
-     - 8
+     - 7
+     - 5
      - 6
      - 8
-     - 8
      - 0
-   * - CPU, s
-     - 347
-     - 339
-     - 350
-     - 409
-     - at most 300
 
-The INL is met at tt and both slow corners, and every DNL is missed. Inside a
-quadrant the steps lie between 0.74 and 1.36 at tt and the slow corners; the
-largest steps sit next to a quadrant boundary (1.50 from code 96 to 97 at
-both slow corners). At ff_m40C_1v89 the mid-quadrant steps reach 1.72 and the
-quadrant ends 0.58, a bow of 2.51 steps, because the fast corner's clkbuf
-edges and lvt pairs make the mix switch more than interpolate. The attempts
-are in ``doc/failures/pi-switch-timing.md``. The same bench with the
-solver's default instead of KLU gave the same figures to six digits and took
-a quarter more CPU. The duty error is taken at four held codes; at
-ss_m40C_1v71 dck's high time comes out 34 to 155 ps short of half a period,
+The INL is met at every corner, and the DNL at ss_100C_1v71 and
+ff_m40C_1v89. Inside a quadrant the steps lie between 0.7 and 1.45 at every
+corner; the largest steps sit next to a quadrant boundary (1.62 from code 65
+to 66 at tt, 1.55 from 97 to 98 at ss_m40C_1v71, counted as the bench prints
+them). The attempts are in ``doc/failures/pi-switch-timing.md``. With 12 um
+bus selects the same bench gave 0.537, 0.502, 0.504 and 0.725 steps of DNL
+and 1.11, 1.06, 0.87 and 2.51 of INL, but the clock path deck could not be
+used at ss_m40C_1v71 (Design notes). The same bench with the solver's
+default instead of KLU gave the same figures to six digits and took a
+quarter more CPU. The duty error is taken at four held codes; at
+ss_m40C_1v71 dck's high time comes out up to 146 ps short of half a period,
 which is not understood yet. The power includes a code change every period.
-The CPU times are user time with about eight busy threads on 8 cores.
+The bench's CPU time is in the datasheet's Bench CPU time table.
 
 The planted decode fault (unit 10 on the column 0 term instead of its own,
 ``tests/faults/pi_decode.patch``) on a patched copy at tt_27C_1v80
-(schematic) raises ``dnl_lsb`` from 0.537 to 1.16 steps. It is not a fault
-check yet, because the row is missed without it.
+(schematic, with the 12 um bus selects) raised ``dnl_lsb`` from 0.537 to 1.16
+steps and left ``inl_lsb`` at 1.11. It is not a fault check yet, because the
+DNL row is still missed at tt and ss_m40C_1v71 without it and the INL row
+does not see it.
 
 .. figure:: pi_ss_100C_1v71.png
 
