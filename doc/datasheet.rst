@@ -1851,7 +1851,7 @@ resize.
 Bench CPU time
 --------------
 
-.. list-table:: Time a corner, s, from the clean CI run of 991774d
+.. list-table:: Time a corner, s, from the clean CI run of 2984577
    :header-rows: 1
 
    * - Bench
@@ -1861,49 +1861,49 @@ Bench CPU time
      - ff -40 °C
      - Budget
    * - ``model``, CPU (``cpu_s``)
-     - **438**
-     - **444**
-     - **439**
-     - **455**
+     - **603**
+     - **635**
+     - **597**
+     - **626**
      - 300
    * - ``lane``, CPU (``cpu_s``), model stages included
-     - **1828**
-     - **1785**
-     - **1784**
-     - **1932**
+     - **1227**
+     - **1218**
+     - **1180**
+     - **1346**
      - 1100
    * - ``lane``, of which the 250-bit transient (``cpu_lane_s``)
-     - 1447
-     - 1396
-     - 1403
-     - 1506
+     - 689
+     - 675
+     - 674
+     - 747
      -
    * - ``pi``, wall
-     - **328**
-     - **314**
-     - **336**
-     - **392**
+     - **371**
+     - **331**
+     - **367**
+     - **421**
      - 300
    * - ``droop``, wall
-     - **258**
-     - **262**
-     - **200**
-     - **210**
+     - 145
+     - 153
+     - 122
+     - 113
      - 180
    * - ``loop``, wall, ``lane.toml``
      -
-     - **620**
-     - **656**
+     - **389**
+     - **386**
      -
      - 180
    * - ``logic`` (no corners), wall
-     - 89
+     - 78
      -
      -
      -
      - 120 with ``reset``
    * - ``flow`` (shown at tt), CPU (``cpu_s``)
-     - 1830
+     - 1879
      -
      -
      -
@@ -1915,15 +1915,21 @@ times. Each is one ngspice thread, and the run had about eight busy threads
 on 8 cores, so a wall time is an upper bound on that run's CPU time. Figures
 in bold are over their budget.
 
-The whole CI run (``.ci/run`` on a clean clone of 991774d with an empty
-``HOME``) took 50.0 minutes on 8 cores and 283 CPU minutes (user), against
-a 30-minute and 175 CPU-minute aim, so both are missed. For its first 40
-minutes one or two development lane runs shared the machine. Tests and
-sign-off took 49 minutes, and all 307 tests passed. The lane transient is
-twice as long as before with the phase interpolator in the clock path, the
-flow's CPU grew with the larger logic (6974 cells), and the pi bench adds
-about 23 wall minutes at four corners. The clean CI run of 226ab3b, before
-the phase interpolator, took 25.0 minutes and 154.8 CPU minutes.
+The whole CI run (``.ci/run`` on a clean clone of 2984577 with an empty
+``HOME``, nothing else on the machine) took 48.6 minutes on 8 cores and 255
+CPU minutes (user), against a 30-minute and 175 CPU-minute aim, so both are
+missed. Its lane configuration ended with ``SIGNOFF FAIL`` only because the
+``pi_inl`` row, met at every corner there for the first time, still stood in
+``signoff/pending``; the circuits and benches are those of the final run
+(Results in the README). The lane transient fell from 1396 to 1506 s a
+corner to 674 to 747 s with the KLU solver and merged breakpoints
+(``doc/cpu_notes.rst``), but the block decks grew from about 364 s to 491 to
+588 s a lane bench, mostly in the clock path deck with the retimed pi, and
+the spec stage of the lane configuration still took 36 minutes, with its
+three fault runs another 11. The clean CI run of 991774d, with the pi before
+the retiming and without those solver settings, took 50.0 minutes and 283
+CPU minutes, and that of 226ab3b, before the phase interpolator, 25.0
+minutes and 154.8 CPU minutes.
 
 Earlier CI runs give the scale. Before the layout the CI run took 13.8
 minutes and 80 CPU minutes. With the drawn block before the resize (commit
@@ -1945,24 +1951,26 @@ The phase interpolator's two rows are missed and stand in
 after those are known and not yet acted on, none of them fails a row, and
 the one stretch goal that is missed is listed first among them.
 
-- ``pi_dnl`` and ``pi_inl`` are missed: DNL 0.537, 0.502, 0.504 and 0.725
-  steps and INL 1.11, 1.06, 0.87 and 2.51 steps at tt, ``ss_100C_1v71``,
-  ``ss_m40C_1v71`` and ``ff_m40C_1v89`` (Phase interpolator), against 0.5
-  and 2. With one decode gate, flop and switch pair a unit, the steps inside
-  a quadrant are even at every corner; the largest ones sit next to a
-  quadrant boundary, and at ff the mix bows by 2.5 steps. The attempts are
-  in ``doc/failures/pi-*.md``. The planted decode slip waits in
-  ``signoff/pending`` until the rows pass without it, because a fault check
-  needs a row that the clean design passes.
+- ``pi_dnl`` is missed at tt and ``ss_m40C_1v71`` (0.765 and 0.546 steps
+  against 0.5) and met at ``ss_100C_1v71`` and ``ff_m40C_1v89`` (0.453 and
+  0.448), in the clean CI run of 2984577 (Phase interpolator). ``pi_inl`` is
+  met at every corner. With one decode gate, flop and switch pair a unit,
+  the steps inside a quadrant are even at every corner; the largest ones sit
+  next to a quadrant boundary. The attempts are in ``doc/failures/pi-*.md``.
+  The planted decode slip waits in ``signoff/pending`` until the DNL row
+  passes without it, because a fault check needs a row that the clean
+  design passes and the INL row does not see the slip.
 - 2-step moves across a quadrant boundary still make runts on the TG clocks
   and slip the divider (6 to 8 slips at the four corners). The lane itself
   runs at a static code and the model's words generator has no runts, so
   neither sees it, but on a chip a slip during the phase step moves the
   stream by two bits (``doc/failures/pi-boundary-runts.md``).
-- The duty-cycle error at ``dck`` is 11 to 22 ps at held codes at tt,
-  ``ss_100C_1v71`` and ``ff_m40C_1v89`` and 155 ps at ``ss_m40C_1v71``,
-  against the 5 ps budget, and the pi draws 4.53 mW at tt in its bench
-  against 4 mW.
+- The duty-cycle error at ``dck`` is 9 to 27 ps at held codes at tt,
+  ``ss_100C_1v71`` and ``ff_m40C_1v89`` and 146 ps at ``ss_m40C_1v71``,
+  against the 5 ps budget, and the pi draws 4.55 mW at tt in its bench
+  against 4 mW. At ``ss_m40C_1v71`` clk2cmos's delay also depends on the
+  code, so the clock path deck's TG closes span 666.3 of the 666.7 ps that
+  the model accepts (``doc/failures/pi-switch-timing.md``).
 - The pi takes its code on dck's rising edge. The logic's ``ph`` bits come
   from flops on ``clk_187``, which dck itself clocks through the dividers,
   so their arrival against that edge is fixed at each corner but has not
