@@ -39,4 +39,4 @@ Run: `signoff sim signoff/lane.toml frontend --corner ss_m40C_1v71` (the model's
 
 What was seen: the model stopped with "even TG closes span 669.4 ps, a period or more". The clock path deck's even closes at every eighth code advanced by 48 to 64 ps per eight codes inside each quadrant (41.7 ps expected) and by 1 to 3 ps across each quadrant boundary, although the pi bench at the same corner gives steps of 0.8 to 1.5 at the pi's output crossing. The pi before the retiming showed the same pattern, milder (span 645 ps, 17 to 21 ps across the boundaries). clk2cmos's delay there depends on the code, and its dck high time at held codes was 34 to 155 ps short of half a period.
 
-Fix so far: the bus selects went back to 32 um, which gives the units about 90 mV more headroom at the full bus. The span came out 666.3 ps (`signoff sim signoff/lane.toml clock_path --corner ss_m40C_1v71`), under a period by 0.4 ps, and the pi bench gave dnl_lsb 0.765 at tt and 0.546 at ss_m40C_1v71 (inl_lsb 0.91 and 0.57). The code dependence of clk2cmos at this corner is not understood yet and leaves the model no margin.
+Fix so far: the bus selects went back to 32 um, which gives the units about 90 mV more headroom at the full bus. The span came out 666.3 ps (`signoff sim signoff/lane.toml clock_path --corner ss_m40C_1v71`), under a period by 0.4 ps, and the pi bench gave dnl_lsb 0.765 at tt and 0.546 at ss_m40C_1v71 (inl_lsb 0.91 and 0.57). In the clean CI run of 2984577 the pi bench with 32 um selects gave dnl_lsb 0.765, 0.453, 0.546 and 0.448 and inl_lsb 0.91, 1.19, 0.57 and 1.83 at tt, ss_100C, ss_m40C and ff, so the INL row is met at every corner and the DNL row at ss_100C and ff. The code dependence of clk2cmos at ss_m40C_1v71 is not understood yet and leaves the model no margin.
