@@ -249,7 +249,8 @@ ff_m40C_1v89. Inside a quadrant the steps lie between 0.7 and 1.45 at every
 corner; the largest steps sit next to a quadrant boundary (1.62 from code 65
 to 66 at tt, 1.55 from 97 to 98 at ss_m40C_1v71, counted as the bench prints
 them). The attempts are in ``doc/failures/pi-switch-timing.md``. With 12 um
-bus selects the same bench gave 0.537, 0.502, 0.504 and 0.725 steps of DNL
+bus selects the same bench (``signoff sim signoff/lane.toml pi --corner
+CORNER``, schematic) gave 0.537, 0.502, 0.504 and 0.725 steps of DNL
 and 1.11, 1.06, 0.87 and 2.51 of INL, but the clock path deck could not be
 used at ss_m40C_1v71 (Design notes). The same bench with the solver's
 default instead of KLU gave the same figures to six digits and took a
