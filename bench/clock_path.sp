@@ -76,9 +76,15 @@ Ithn vhigh nth 0.667u
 * START-UP
 * clk2cmos is AC coupled, so the operating point holds the pi output at its common mode, found by a first
 * operating point, which starts the coupling near steady state; 12 periods then leave under 0.5 ps of
-* settling in the closes at tt. A max step of 3 ps moved no close by more than 0.05 ps against 2 ps and
-* saved 30% of the CPU (codes 0 to 23 at tt, first pi version).
+* settling in the closes at tt.
 .ic v(pip)={vcm} v(pin)={vcm}
+
+* SOLVER AND STEP
+* Device evaluation is two thirds of this deck's time, so the step limit sets its cost. The sweep runs at
+* the lane transient's 10 ps limit: against 3 ps it moved every close later by 0.2 to 0.9 ps at tt and
+* ss_m40C_1v71, by amounts within 0.5 ps of each other, and took 176 s of CPU against 436 s at tt. KLU
+* changed no printed figure and saves about a seventh.
+.options klu
 
 * MEASUREMENT
 .control
@@ -154,7 +160,7 @@ while bit < 7
   let bit = bit + 1
 end
 
-tran 1p $&tstop 0 3p
+tran 1p $&tstop 0 10p
 let vckd = v(ckip) - v(ckin)
 let vpi = v(pip) - v(pin)
 
