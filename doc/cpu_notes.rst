@@ -460,3 +460,58 @@ close enough to be merged and the option was not kept. In ``loop`` and
 ``droop`` the data starts a quarter period before the first TG close, and
 the ``dac_steps`` clocks lie 20 ps apart. These decks were not run with
 ``minbreak``.
+
+Clock path deck time
+~~~~~~~~~~~~~~~~~~~~
+
+The clock path deck runs in every model and lane bench, eight times a CI
+run. With the retimed pi it took 445 s of the model bench's 592 s of block
+decks at tt in the clean CI run of 2984577. We ran that run's tt deck as
+plain ngspice, side by side, with each change below, and read ngspice's
+statistics (``rusage all``). Device evaluation was 277 of its 436 s, and
+the sweep's 19427 time points sat at the 3 ps step limit, so the limit sets
+the cost.
+
+.. list-table:: Clock path deck of the clean CI run of 12b16dc at tt, plain ngspice side by side
+   :header-rows: 1
+
+   * - Deck
+     - Time points
+     - CPU, s
+     - Largest close change, ps
+   * - As in CI (3 ps step limit)
+     - 19427
+     - 436
+     -
+   * - ``.options klu``
+     - 19427
+     - 380
+     - none
+   * - ``.options minbreak=10f``
+     - 19427
+     - 422
+     - none
+   * - KLU, ``minbreak``, 5 ps limit
+     - 12729
+     - 265
+     - 0.12
+   * - KLU, ``minbreak``, 10 ps limit
+     - 7845
+     - 176
+     - 0.63
+
+"None" means that every figure the deck prints is equal to its last digit.
+With the 10 ps limit every even and odd close moved later, by 0.17 to
+0.63 ps at tt and by 0.49 to 0.88 ps at ``ss_m40C_1v71`` (168 s of CPU
+there), so the closes of the 16 measured codes stay within 0.5 ps of each
+other. The span of the even closes at ``ss_m40C_1v71`` went from 666.26 to
+666.29 ps, under the 666.67 ps period that the model needs. The deck now
+runs its sweep with KLU at the lane transient's 10 ps limit (commit
+d6b04be). ``minbreak`` merged no breakpoint here and was left out. With the
+new deck, ``signoff sim signoff/lane.toml model --corner ss_m40C_1v71`` took
+360 CPU s (block decks 341 s, against 597 s in the clean CI run of
+2984577) and trained to the same phase code (114), h1 and trim codes, with
+an eye of 0.723 UI. ``signoff sim signoff/lane.toml lane --corner
+tt_27C_1v80`` took 1103 CPU s on a machine with about six busy threads
+(block decks 265 s, transient 824 s), with 0 errors in 192 bits, phase code
+19 and a model agreement of 9.23 %.
