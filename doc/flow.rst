@@ -9,12 +9,18 @@ work folders under ``build/flow``. Yosys reads the SystemVerilog through its
 built-in slang frontend. Timing repair and the final timing use two Liberty
 corners of the kit, slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``), with
 a 5% derate (late paths 1.05, early paths 0.95, on cells and nets) and a
-hold margin of 0.1 ns. The floorplan has 30% core utilisation and a
-placement density of 0.55, with cell padding for the detailed router's pin
-access. The final slacks are read from the flow's own extraction of the
-routed block (OpenRCX, the platform's one set of rules for both corners), one
-corner and check at a time, and the violation counts from its detailed
-router and antenna check.
+hold margin of 0.2 ns. Synthesis does not use ``a222oi_1`` and
+``a221oi_1``, whose pins the detailed router reaches only with many
+violations. The floorplan has 30% core utilisation and a placement density
+of 0.55, with cell padding for the detailed router's pin access. Antenna
+jumpers and diodes are inserted after global routing for every net within
+20% of its limit, so that the detailed routes need no repair. The final
+slacks are read from the flow's own extraction of the routed block
+(OpenRCX, the platform's one set of rules for both corners), one corner and
+check at a time, and the violation counts from its detailed router and
+antenna check. The run ends with the final report: the GDS merge, the IR
+drop analysis and the metrics reports of the stages are not run, because no
+row reads them.
 
 clk_187 has a period of 5.333 ns. clk_94 is generated as clk_187 divided by
 two, and its edge follows clk_187's by the divider's clock-to-Q. The deser
@@ -35,41 +41,120 @@ bits changing 220 to 424 ps after that edge over the four corners
 (``word_after_fall_min_ps`` and ``word_after_fall_ps``, schematic). The APB,
 code and status ports are timed against clk_94.
 
-.. list-table:: Routed ``rx_ctrl`` (``signoff sim signoff/lane.toml flow --corner tt_27C_1v80``, OpenROAD flow on the RTL)
+.. list-table:: Routed ``rx_ctrl`` (``python3 flow/run.py``, as the ``flow`` bench runs it, OpenROAD flow on the RTL)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Cells, tap cells and repair buffers included, fill excluded (``cells``)
-     - 4780
+     - 7019
    * - Cell area, um² (``area_um2``)
-     - 35643
+     - 53307
    * - Core utilisation, % (``utilisation_pct``)
-     - 36.9
+     - 36.6
    * - Setup slack, slow corner, ns (``setup_slack_slow_ns``)
-     - 0.155
+     - 0.267
    * - Hold slack, slow corner, ns (``hold_slack_slow_ns``)
-     - 0.273
+     - 0.514
    * - Setup slack, fast corner, ns (``setup_slack_fast_ns``)
-     - 1.444
+     - 1.463
    * - Hold slack, fast corner, ns (``hold_slack_fast_ns``)
-     - 0.091
+     - 0.170
    * - Detailed-routing violations (``route_violations``)
      - 0
    * - Antenna violations (``antenna_violations``)
      - 0
    * - Flow CPU time, s (``cpu_s``)
-     - 1022
+     - 1204
    * - Flow wall time on three cores, s (``wall_s``)
-     - 470
+     - 535
 
-The timing and violation figures were equal in three runs of this
-configuration, and the times ranged from 900 to 1022 CPU s and from 408 to
-470 s of wall time with other jobs on the machine. The clean CI run of
-c141f15 gave the same timing, violation, cell and area figures in 1256 CPU s
-and 587 s of wall time, again with other jobs on the machine, and the clean
-CI run of 226ab3b, beside the lane's benches, the same figures in 1038 CPU s
-and 488 s.
+The figures come from one run with two to six other jobs on the eight-core
+machine. The clean CI run of 4f92d99, with the flow settings before this
+revision, took 972 s of wall time and 2064 CPU s.
+
+Run time
+^^^^^^^^
+
+The table gives the wall and CPU time of each step, from the flow's own
+logs, for the settings before this revision and for the present ones (both
+``python3 flow/run.py``, one run each on the same machine with other jobs on
+it). The sum leaves out the make and start-up time between steps.
+
+.. list-table:: Flow steps, wall s / CPU s on three cores
+   :header-rows: 1
+
+   * - Step
+     - Before
+     - Now
+   * - Synthesis
+     - 33 / 32
+     - 32 / 32
+   * - Floorplan
+     - 20 / 20
+     - 12 / 13
+   * - Global placement
+     - 41 / 67
+     - 29 / 49
+   * - Resizing
+     - 17 / 21
+     - 6 / 7
+   * - Detailed placement
+     - 15 / 18
+     - 5 / 5
+   * - Clock tree
+     - 25 / 33
+     - 16 / 26
+   * - Global routing, pin access included
+     - 130 / 323
+     - 109 / 288
+   * - Detailed routing, antenna repair included
+     - 448 / 1176
+     - 280 / 736
+   * - Fill
+     - 6 / 6
+     - 6 / 6
+   * - GDS merge
+     - 7 / 6
+     - not run
+   * - Final report
+     - 33 / 37
+     - 12 / 13
+   * - Whole flow (``wall_s``, ``cpu_s``)
+     - 813 / 1774
+     - 535 / 1204
+
+The detailed router spends most of its time in three passes that rip up
+and route every net, whatever the number of violations, and its later
+passes only clean up what is left. The pin access of every cell, found once
+in the global routing step, takes about 65 s of the global routing time.
+Each change is described below with its reason.
+
+- ``a222oi_1`` and ``a221oi_1`` left out of synthesis. In the run before
+  this revision, the 44 ``a222oi_1`` cells held 218 of the 657 violations
+  left after the detailed router's second pass, about five a cell, and the
+  42 ``a221oi_1`` another 34. Without them the first pass ends with 1498
+  violations instead of 1725 and the block is clean after five passes
+  instead of six.
+- Antenna diodes as well as jumpers after global routing. Before, 2 nets
+  still broke the antenna rule after detailed routing, and their diodes
+  cost a second pin access of the whole block and another detailed route
+  (134 s of wall time). Now the check after detailed routing finds none.
+- The metrics reports of every stage, the IR drop analysis and the GDS
+  merge are not run. The rows read only the router's counts and our own
+  corner report, which now also writes the area figures.
+- The hold margin of timing repair raised from 0.1 to 0.2 ns, which moves
+  ``hold_slack_fast_ns`` from 0.116 to 0.170 ns.
+
+We also tried, on the placement of the run before this revision, global
+routing with half of met2 and a fifth of met1 (instead of 70% and half).
+The first detailed pass ended with 1028 violations instead of 1725, but the
+detailed route took as long, and with the same setting at the floorplan
+the routability loop of global placement ran 15 times instead of once. A
+detailed route stopped after its first pass and resumed by a second call
+does not rip up again, but its clean-up passes then start from 3065
+violations, and the first of them had not ended after 90 s. Both were left
+out.
 
 The worst setup path at the slow corner runs from ``paddr`` through the
 read multiplexer to ``prdata``, which is combinational and spends both the

@@ -11,6 +11,11 @@ export SDC_FILE = $(FLOW_DIR)/rx_ctrl.sdc
 # missed setup at the slow corner by 1.3 ns. Left to ABC, the adders are built from faster gates.
 export ADDER_MAP_FILE :=
 
+# a222oi_1 and a221oi_1 have their six and five inputs packed on li1 so tightly that the detailed
+# router could not reach them cleanly. 44 a222oi_1 held a third of the violations left after its
+# second iteration, so synthesis builds those functions from other cells.
+export DONT_USE_CELLS += sky130_fd_sc_hd__a222oi_1 sky130_fd_sc_hd__a221oi_1
+
 # LIBRARY CORNERS
 KIT_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
@@ -41,8 +46,15 @@ export DETAILED_ROUTE_ARGS = -no_pin_access -drc_report_iter_step 5 -verbose 1
 export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 
 # TIMING REPAIR
-export HOLD_SLACK_MARGIN = 0.1
+export HOLD_SLACK_MARGIN = 0.2
 export SETUP_SLACK_MARGIN = 0.05
+
+# REPORTS
+# The rows read the timing, violation and area figures written by our own hooks and the router.
+# Every stage's metrics report, the IR drop analysis and the GDS merge are left out.
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
 
 # HOOKS
 export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)/placement_padding.tcl

@@ -1,3 +1,6 @@
+# Design area figures, which the skipped metrics report would have written
+report_design_area_metrics
+
 set corner_report [file join $::env(REPORTS_DIR) 6_corner_slack.rpt]
 close [open $corner_report w]
 set rule [string repeat = 74]

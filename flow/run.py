@@ -43,8 +43,10 @@ def main(argv=None):
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
+    # The final report is the last step the figures need, so the GDS merge of `finish` is not run.
+    final_log = work / "logs" / PLATFORM / DESIGN / "base" / "6_report.log"
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
-               f"WORK_HOME={work}", f"NUM_CORES={args.cores}", "finish"]
+               f"WORK_HOME={work}", f"NUM_CORES={args.cores}", str(final_log)]
     cpu_before = children_cpu_s()
     started = time.monotonic()
     with open(work / "make.log", "w") as log:
