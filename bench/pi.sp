@@ -9,51 +9,20 @@ pi: quadrature clock through the I and Q clkbufs and the phase interpolator into
 * KLU alone moved dnl_lsb by 0.002 steps and saved a fifth of the CPU.
 .options klu minbreak=10f
 
-* START-UP
-* clk2cmos is AC coupled and dck clocks the pi's own code, so the pi output starts at its common mode from
-* a first operating point, as in the clock path deck. Without it dck missed edges for about 5 ns at tt.
-.param vcm=1.55
-.ic v(outp)={vcm} v(outn)={vcm}
-
-.control
-op
-let vcm = (v(outp) + v(outn))/2
-alterparam vcm = $&vcm
-reset
-setplot const
-
 * TIMING
 * The pi takes its code on the rising edge of dck. Code n is set 0.15 of a period after that edge and held
 * one period and one step. The next edge takes it, and the rising crossing after that one is measured.
+.control
 let tper = 666.6667e-12
 let lsb = tper/128
 let tedge = 40e-12
 let twarm = 4*tper
-let vsup = @vdd[dc]
 let tmax = 15e-12
+.endc
 
-* CODE 0 PHASE
-* A short run at code 0 finds where the output's rising crossing sits in the clock period at this corner.
-* The schedule is then built in the const plot, which the main transient still sees.
-tran 1p 4n 0 $&tmax
-let pim_wave = v(outp) - v(outn)
-let cross0 = -1
-meas tran cross0 when pim_wave=0 rise=1 from=2.5n
-if cross0 < 2.5e-9
-  echo "Error: pi bench: no rising crossing at code 0"
-end
-let vmid = vsup/2
-let dck0 = -1
-meas tran dck0 when v(dck)=$&vmid rise=1 from=$&cross0
-if dck0 < cross0
-  echo "Error: pi bench: no dck rise after the code 0 crossing"
-end
-set cross0_text = "$&cross0"
-set dck0_text = "$&dck0"
-setplot const
-let cross0 = $cross0_text - tper*floor($cross0_text/tper)
-let lead = 2*tper - ($dck0_text - $cross0_text) - 0.15*tper + lsb
+.include bench/parts/pi_start.control
 
+.control
 * CODE SCHEDULE
 * Change k sets code m (mod 128) in period p at twarm + p*tper + m*lsb + cross0 - lead. Changes 0 to 128
 * are the sweep, from code 127 held through the warm-up, so every one of its 128 steps is a step between

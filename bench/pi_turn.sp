@@ -4,48 +4,20 @@ pi turn: the phase interpolator turned through every code, one step every eight 
 .include bench/parts/pi_code.spice
 .include bench/parts/pi_path.spice
 
-* START-UP
-* As in the pi bench, the pi output starts at its common mode.
-.param vcm=1.55
-.ic v(outp)={vcm} v(outn)={vcm}
-
-.control
-op
-let vcm = (v(outp) + v(outn))/2
-alterparam vcm = $&vcm
-reset
-setplot const
-
 * TIMING
 * Each step is set 0.15 of a period after a rising edge of dck, as in the pi bench.
+.control
 let tper = 666.6667e-12
 let lsb = tper/128
 let tedge = 40e-12
 let twarm = 12*tper
 let hold = 8
-let vsup = @vdd[dc]
 let tmax = 10e-12
+.endc
 
-* CODE 0 PHASE
-tran 1p 4n 0 $&tmax
-let pim_wave = v(outp) - v(outn)
-let cross0 = -1
-meas tran cross0 when pim_wave=0 rise=1 from=2.5n
-if cross0 < 2.5e-9
-  echo "Error: pi turn: no rising crossing at code 0"
-end
-let vmid = vsup/2
-let dck0 = -1
-meas tran dck0 when v(dck)=$&vmid rise=1 from=$&cross0
-if dck0 < cross0
-  echo "Error: pi turn: no dck rise after the code 0 crossing"
-end
-set cross0_text = "$&cross0"
-set dck0_text = "$&dck0"
-setplot const
-let cross0 = $cross0_text - tper*floor($cross0_text/tper)
-let lead = 2*tper - ($dck0_text - $cross0_text) - 0.15*tper + lsb
+.include bench/parts/pi_start.control
 
+.control
 * CODE SCHEDULE
 * Step n sets code n mod 128, so the turn ends on code 0 one period later than it started.
 let chg_start = 0

@@ -133,7 +133,11 @@ Design notes
 - Decode. Each folded bit drives the row and column terms through a
   two-inverter buffer (5 um and 10 um at the output), and the terms drive the
   31 unit gates directly. The decode only has to settle between two dck
-  edges, which it does with 0.15 of a period to spare at ss_m40C_1v71.
+  edges. The c5 pin drives one small inverter, and two 10 um inverters after
+  it give c5 and its complement to the fold, the quadrant decode and the
+  fixed unit's decode. With the pin on all of them (about 50 um of gates) c5
+  rose 304 ps after its source edge at ss_m40C_1v71, and the fixed unit's new
+  select and the bus y select were taken a period late at both slow corners.
 - Retiming. 37 dynamic flops (31 units, four fixed-unit selects, two bus
   selects) share one local clock buffer on dck. Each unit's flop drives its
   switch pair through two inverters that rise fast and fall slowly, so a
@@ -142,8 +146,11 @@ Design notes
   half-size dummy on the same tail, driven by the complementary line, takes
   the charge that the select's gate swing would kick into the pair tail.
   The select lines fall fast and rise slowly, so an empty bus never joins
-  two tails while it changes pair. 12 um selects gave a smaller DNL at tt
-  (0.537 against 0.765 steps) but left the units less headroom, and at
+  two tails while it changes pair. The select line and the dummy's line of
+  a tail move one inverter and about 70 ps apart, so at tt the dummy takes
+  the kick back only after the first crossing that follows three of the
+  four boundaries (Figures). 12 um selects gave a smaller DNL at tt (0.537
+  against 0.765 steps) but left the units less headroom, and at
   ss_m40C_1v71 the clock path deck's TG closes then spanned more than a
   period over the codes, which the model cannot use.
 
@@ -160,6 +167,10 @@ The pi output starts at its common mode from a first operating point, as in
 the clock path deck, because clk2cmos is AC coupled and a dck that misses
 edges would leave the code untaken. A short first run at code 0 finds the
 output's rising crossing and the dck edge that follows it at the corner.
+Both steps are in ``bench/parts/pi_start.control``, which the pi bench and
+the whole-turn deck include after setting their period, step and largest
+time step. Moving them there left every figure of the pi bench at
+tt_27C_1v80 unchanged to the last printed digit.
 After a warm-up of four periods at code 127, one transient holds every code
 for one period plus one step, from code 0 to 127 and back to 0. Each code is
 set 0.15 of a period after a rising edge of dck, the next edge takes it, and
@@ -192,7 +203,7 @@ on synthetic waveforms in ``tests/test_pi_measure.py`` and
 Figures
 ^^^^^^^
 
-.. list-table:: Phase interpolator (bench ``pi`` in the clean CI run of 2984577, schematic)
+.. list-table:: Phase interpolator (``signoff sim signoff/lane.toml pi --corner CORNER``, schematic, with the c5 buffers)
    :header-rows: 1
 
    * - Figure
@@ -203,68 +214,98 @@ Figures
      - Limit
    * - DNL, steps (``dnl_lsb``)
      - 0.765
-     - 0.453
-     - 0.546
+     - 0.475
+     - 0.416
      - 0.448
      - at most 0.5
    * - INL, steps (``inl_lsb``)
      - 0.91
      - 1.19
-     - 0.57
+     - 0.58
      - 1.83
      - at most 2
    * - Duty-cycle error at dck, ps (``duty_error_ps``)
-     - 9.0
-     - 26.7
-     - 146
+     - 5.0
+     - 19.5
+     - 102
      - 9.5
      - at most 5
    * - Pi power, mW (``power_mw``)
-     - 4.55
-     - 4.18
-     - 4.14
-     - 5.00
+     - 4.65
+     - 4.26
+     - 4.28
+     - 5.08
      - at most 4 at tt
    * - Narrowest TG pulse, % of nominal (``tg_pulse_min_pct``)
-     - 46.9
-     - 89.4
-     - 77.3
-     - 50.5
+     - 91.9
+     - 71.1
+     - 75.2
+     - 96.6
      - at least 90
    * - Widest TG pulse, % of nominal (``tg_pulse_max_pct``)
-     - 258
-     - 269
-     - 272
-     - 155
+     - 108
+     - 148
+     - 156
+     - 151
      - reported
    * - Divider slips (``div_slips``)
-     - 7
-     - 5
-     - 6
-     - 8
      - 0
+     - 0
+     - 1
+     - 0
+     - 0
+   * - CPU, s (``/usr/bin/time``, three other benches running)
+     - 406
+     - 389
+     - 400
+     - 482
+     - at most 300
 
-The INL is met at every corner, and the DNL at ss_100C_1v71 and
-ff_m40C_1v89. Inside a quadrant the steps lie between 0.7 and 1.45 at every
-corner; the largest steps sit next to a quadrant boundary (1.62 from code 65
-to 66 at tt, 1.55 from 97 to 98 at ss_m40C_1v71, counted as the bench prints
-them). The attempts are in ``doc/failures/pi-switch-timing.md``. With 12 um
-bus selects the same bench (``signoff sim signoff/lane.toml pi --corner
-CORNER``, schematic) gave 0.537, 0.502, 0.504 and 0.725 steps of DNL
-and 1.11, 1.06, 0.87 and 2.51 of INL, but the clock path deck could not be
-used at ss_m40C_1v71 (Design notes). The same bench with the solver's
-default instead of KLU gave the same figures to six digits and took a
-quarter more CPU. The duty error is taken at four held codes; at
-ss_m40C_1v71 dck's high time comes out up to 146 ps short of half a period,
-which is not understood yet. The power includes a code change every period.
-The bench's CPU time is in the datasheet's Bench CPU time table.
+The INL is met at every corner, and the DNL at every corner but tt. Inside a
+quadrant the steps lie between 0.7 and 1.45 at every corner. At tt the steps
+next to the boundaries miss (0.24 from code 0 to 1, then 1.57, and 1.46 to
+1.62 at steps 31, 33, 65, 95, 97 and 127, counted as the bench prints them):
+there the units move 55 to 125 ps before the measured crossing, and the
+first crossing after a boundary or after the first unit onto a bus that has
+just changed pair shows only part of its step, although every held code
+settles to steps between 0.92 and 1.33 by the next crossing. At the slow
+corners the units move around or after the measured crossing, most
+crossings show the code before, and the row is met. Before the
+c5 buffers the same bench gave 0.765, 0.453, 0.546 and 0.448 steps of DNL,
+6 to 8 divider slips and narrowest TG pulses down to 47% (clean CI run of
+2984577). The attempts are in ``doc/failures/pi-switch-timing.md``. The
+clock path deck's even TG closes at ss_m40C_1v71 span 665.6 ps from code 0
+to code 120 and the odd ones 645.1 ps (``signoff sim signoff/lane.toml
+clock_path --corner ss_m40C_1v71``, schematic), against 666.3 and 644.4 ps
+before the c5 buffers in the same deck. With 12 um bus selects the same
+bench gave 0.537, 0.502, 0.504 and 0.725 steps of DNL and 1.11, 1.06, 0.87
+and 2.51 of INL, but the clock path deck could not be used at ss_m40C_1v71
+(Design notes). The same bench with the solver's default instead of KLU
+gave the same figures to six digits and took a quarter more CPU. The duty
+error is taken at four held codes; at ss_m40C_1v71 dck's high time comes
+out up to 102 ps short of half a period, which is not understood yet. The
+power includes a code change every period. The bench's CPU time in CI is
+in the datasheet's Bench CPU time table.
+
+The bench takes 330 to 480 CPU s a corner on this machine with three other
+benches running, against the 300 s limit, and the same deck varies by a
+fifth from run to run with the load. Run with ngspice's ``rusage`` at tt, the
+transient has 14,500 time points and 3.8 Newton iterations a point, and
+three quarters of its time goes into evaluating the devices. About 40% of
+the points are the short steps that follow the breakpoints of the bench's
+clock sources, four edges a period. Saving only the nine vectors the measurement reads changed neither
+the figures nor the time. A 25 ps largest step saved 9% and moved
+``inl_lsb`` by 0.04 steps, a 20 ps step saved 11% and moved ``dnl_lsb`` by
+0.02, and a 45 ps ``minbreak`` left the time points as they were. Device
+bypass saved 13 to 20% but stopped dck at ss_m40C_1v71 on one pi variant. None of these is used, so the bench still
+misses its CPU aim.
 
 The planted decode fault (unit 10 on the column 0 term instead of its own,
 ``tests/faults/pi_decode.patch``) on a patched copy at tt_27C_1v80
 (schematic, with the 12 um bus selects) raised ``dnl_lsb`` from 0.537 to 1.16
 steps and left ``inl_lsb`` at 1.11. It is not a fault check yet, because the
-DNL row is still missed at tt and ss_m40C_1v71 without it and the INL row
-does not see it.
+DNL row is still missed at tt without it and the INL row does not see it.
+The patch still applies to the pi with the c5 buffers.
 
 .. figure:: pi_ss_100C_1v71.png
 
