@@ -78,8 +78,11 @@ Run time
 
 The table gives the wall and CPU time of each step, from the flow's own
 logs, for the settings before this revision and for the present ones (both
-``python3 flow/run.py``, one run each on the same machine with other jobs on
-it). The sum leaves out the make and start-up time between steps.
+``python3 flow/run.py``, one run each on the same machine with two to six
+other jobs on it, the present ones being run C below). The sum leaves out
+the make and start-up time between steps. With that load, the wall time of
+a step varied by about a factor of two between runs of equal settings, so
+the CPU time is the better guide.
 
 .. list-table:: Flow steps, wall s / CPU s on three cores
    :header-rows: 1
@@ -126,25 +129,88 @@ it). The sum leaves out the make and start-up time between steps.
 
 The detailed router spends most of its time in three passes that rip up
 and route every net, whatever the number of violations, and its later
-passes only clean up what is left. The pin access of every cell, found once
-in the global routing step, takes about 65 s of the global routing time.
+passes only clean up what is left. The pin access of every cell is found
+once in the global routing step and reused by the detailed router.
+
+.. list-table:: Runs of each change (``python3 flow/run.py``, or the same make command for D), C kept
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - Wall / CPU s
+     - Global / detailed route wall s (antenna repair)
+     - Setup slow / hold slow / setup fast / hold fast, ns
+     - Route / antenna violations
+   * - Before
+     - settings of 4f92d99
+     - 813 / 1774
+     - 130 / 448 (153)
+     - 0.523 / 0.408 / 1.473 / 0.116
+     - 0 / 0
+   * - C
+     - no ``a222oi_1``, ``a221oi_1``, antenna diodes and jumpers within
+       20% after global routing, no metrics reports, IR drop or GDS, hold
+       margin 0.2 ns
+     - 535 / 1204
+     - 109 / 280 (none)
+     - 0.267 / 0.514 / 1.463 / 0.170
+     - 0 / 0
+   * - D
+     - C with ABC's area script and two access points a pin
+     - 522 / 1163
+     - 71 / 312 (122)
+     - 0.303 / 0.540 / 1.455 / 0.181
+     - 0 / 0
+   * - E
+     - D with jumpers only, within 50%
+     - 579 / 1234
+     - 84 / 304 (93)
+     - 0.389 / 0.543 / 1.459 / 0.174
+     - 0 / 0
+   * - F
+     - D with diodes only, within 50% (58 diodes)
+     - 710 / 1295
+     - 88 / 359 (128)
+     - 0.376 / 0.540 / 1.456 / 0.177
+     - 0 / 0
+   * - G
+     - D, the repair after detailed routing also with two access points
+     - 617 / 1273
+     - 91 / 343 (116)
+     - 0.303 / 0.540 / 1.455 / 0.181
+     - 0 / 0
+
 Each change is described below with its reason.
 
-- ``a222oi_1`` and ``a221oi_1`` left out of synthesis. In the run before
-  this revision, the 44 ``a222oi_1`` cells held 218 of the 657 violations
-  left after the detailed router's second pass, about five a cell, and the
-  42 ``a221oi_1`` another 34. Without them the first pass ends with 1498
-  violations instead of 1725 and the block is clean after five passes
-  instead of six.
-- Antenna diodes as well as jumpers after global routing. Before, 2 nets
-  still broke the antenna rule after detailed routing, and their diodes
-  cost a second pin access of the whole block and another detailed route
-  (134 s of wall time). Now the check after detailed routing finds none.
+- ``a222oi_1`` and ``a221oi_1`` left out of synthesis. Before, the 44
+  ``a222oi_1`` cells held 218 of the 657 violations left after the detailed
+  router's second pass, about five a cell, and the 42 ``a221oi_1`` another
+  34. In run C the first pass ended with 1498 violations instead of 1725,
+  and the block was clean after five passes instead of six.
+- Antenna repair after global routing. Before, 2 nets still broke the
+  antenna rule after detailed routing, and their diodes cost a second pin
+  access of the whole block and another detailed route (153 s of wall
+  time). With jumpers and diodes for every net within 20% of its limit, the
+  check after detailed routing of run C finds none.
 - The metrics reports of every stage, the IR drop analysis and the GDS
   merge are not run. The rows read only the router's counts and our own
   corner report, which now also writes the area figures.
 - The hold margin of timing repair raised from 0.1 to 0.2 ns, which moves
-  ``hold_slack_fast_ns`` from 0.116 to 0.170 ns.
+  ``hold_slack_fast_ns`` from 0.116 ns to 0.170 ns.
+
+Runs D to G were not kept. ABC's area script maps in one pass where its
+speed script takes five, so synthesis takes half the time, and it uses
+fewer kinds of cells (172 unique cell placements for the pin access instead
+of 238). With two access points a pin instead of the router's default
+(``pin_access`` wrapped in the hook before global routing), the pin access
+took 29 to 38 s instead of 64 s, and the detailed route before any antenna
+repair 465 to 540 CPU s instead of 703 CPU s. But every one of these runs
+left one or two nets over their antenna ratio after detailed routing,
+whether the margin pass used jumpers and diodes within 20% (D, G), jumpers
+only within 50% (E) or diodes only within 50% (F), and the repair took 93
+to 128 s. The flow is deterministic (D and G gave the same figures), so
+with this RTL that repair would run every time, and the whole flow came
+out no faster than run C.
 
 We also tried, on the placement of the run before this revision, global
 routing with half of met2 and a fifth of met1 (instead of 70% and half).
