@@ -303,9 +303,12 @@ misses its CPU aim.
 The planted decode fault (unit 10 on the column 0 term instead of its own,
 ``tests/faults/pi_decode.patch``) on a patched copy at tt_27C_1v80
 (schematic, with the 12 um bus selects) raised ``dnl_lsb`` from 0.537 to 1.16
-steps and left ``inl_lsb`` at 1.11. It is not a fault check yet, because the
-DNL row is still missed at tt without it and the INL row does not see it.
-The patch still applies to the pi with the c5 buffers.
+steps and left ``inl_lsb`` at 1.11. With the c5 buffers the same patched copy gave
+``dnl_lsb`` 1.13 at tt_27C_1v80 and 1.00 at ss_m40C_1v71, where the clean
+design gives 0.765 and 0.416, and ``inl_lsb`` 1.27 and 0.88 (``signoff sim
+signoff/lane.toml pi --corner CORNER`` on the patched copy, schematic). It is
+not a fault check yet, because the DNL row is still missed at tt without it
+and the INL row does not see it.
 
 .. figure:: pi_ss_100C_1v71.png
 
