@@ -310,6 +310,18 @@ signoff/lane.toml pi --corner CORNER`` on the patched copy, schematic). It is
 not a fault check yet, because the DNL row is still missed at tt without it
 and the INL row does not see it.
 
+The pi's fault check is a row-line slip (``tests/faults/pi_row_lines.patch``,
+the ``pi_row_lines`` fault on ``pi_inl``): the decode gates of units 12 to 15
+take the row lines of row 5 instead of row 3, so those units switch with
+units 20 to 23. On a patched copy (``signoff sim signoff/lane.toml pi
+--corner CORNER``, schematic) ``inl_lsb`` came out 4.21, 4.05, 4.26 and 5.14
+steps and ``dnl_lsb`` 1.17, 1.00, 1.25 and 1.83 at tt_27C_1v80,
+ss_100C_1v71, ss_m40C_1v71 and ff_m40C_1v89. A sign slip in the quadrant
+decode (the I sign from c6 alone instead of c6 xnor c5) was tried first and
+not kept: at tt_27C_1v80 and ss_m40C_1v71 the pi output stopped crossing
+zero for several periods after code 29, so the bench printed errors and no
+figure, which is no catch.
+
 .. figure:: pi_ss_100C_1v71.png
 
    Phase step and INL against code (``signoff sim signoff/lane.toml pi
