@@ -1851,7 +1851,7 @@ resize.
 Bench CPU time
 --------------
 
-.. list-table:: Time a corner, s, from the clean CI run of 2984577
+.. list-table:: Time a corner, s, from the clean CI run of bc6b82b
    :header-rows: 1
 
    * - Bench
@@ -1861,53 +1861,53 @@ Bench CPU time
      - ff -40 °C
      - Budget
    * - ``model``, CPU (``cpu_s``)
-     - **603**
-     - **635**
-     - **597**
-     - **626**
+     - **427**
+     - **412**
+     - **428**
+     - **481**
      - 300
    * - ``lane``, CPU (``cpu_s``), model stages included
-     - **1227**
-     - **1218**
-     - **1180**
-     - **1346**
+     - 1009
+     - 1007
+     - 1018
+     - **1164**
      - 1100
    * - ``lane``, of which the 250-bit transient (``cpu_lane_s``)
-     - 689
-     - 675
-     - 674
-     - 747
+     - 723
+     - 721
+     - 734
+     - 818
      -
    * - ``pi``, wall
-     - **371**
-     - **331**
-     - **367**
-     - **421**
+     - **413**
+     - **364**
+     - **392**
+     - **470**
      - 300
    * - ``droop``, wall
-     - 145
      - 153
-     - 122
-     - 113
+     - 147
+     - 142
+     - 154
      - 180
    * - ``loop``, wall, ``lane.toml``
      -
-     - **389**
-     - **386**
+     - **449**
+     - **426**
      -
      - 180
    * - ``logic`` (no corners), wall
-     - 78
+     - 129
      -
      -
      -
      - 120 with ``reset``
-   * - ``flow`` (shown at tt), CPU (``cpu_s``)
-     - 1879
+   * - ``flow`` (shown at tt), CPU (``cpu_s``), 690 s of wall on 3 cores
+     - **1348**
      -
      -
      -
-     -
+     - 10 minutes
 
 The script benches print their own CPU time. signoff records none for a
 deck, so the deck benches show the wall time of each run from its files'
@@ -1915,21 +1915,21 @@ times. Each is one ngspice thread, and the run had about eight busy threads
 on 8 cores, so a wall time is an upper bound on that run's CPU time. Figures
 in bold are over their budget.
 
-The whole CI run (``.ci/run`` on a clean clone of 2984577 with an empty
-``HOME``, nothing else on the machine) took 48.6 minutes on 8 cores and 255
+The whole CI run (``.ci/run`` on a clean clone of bc6b82b with an empty
+``HOME``, nothing else on the machine) took 46.0 minutes on 8 cores and 235
 CPU minutes (user), against a 30-minute and 175 CPU-minute aim, so both are
-missed. Its lane configuration ended with ``SIGNOFF FAIL`` only because the
-``pi_inl`` row, met at every corner there for the first time, still stood in
-``signoff/pending``; the circuits and benches are those of the final run
-(Results in the README). The lane transient fell from 1396 to 1506 s a
-corner to 674 to 747 s with the KLU solver and merged breakpoints
-(``doc/cpu_notes.rst``), but the block decks grew from about 364 s to 491 to
-588 s a lane bench, mostly in the clock path deck with the retimed pi, and
-the spec stage of the lane configuration still took 36 minutes, with its
-three fault runs another 11. The clean CI run of 991774d, with the pi before
-the retiming and without those solver settings, took 50.0 minutes and 283
-CPU minutes, and that of 226ab3b, before the phase interpolator, 25.0
-minutes and 154.8 CPU minutes.
+missed. The lane configuration's spec stage took 32 minutes (39 in the
+clean CI run of 12b16dc) and its four fault runs 13 (10 with three). Since
+12b16dc the clock path deck runs at a 10 ps step limit with KLU (Clock path
+deck time, below), which cut the block decks of the model and lane benches
+from 491 to 588 s to 267 to 462 s, and the flow runs without its unused
+reports, GDS merge and repair after detailed routing (Training logic flow),
+690 s of wall against 973 s. The fifth fault adds four pi bench runs to the
+fault stage. The flow starts last among the lane configuration's benches,
+so its wall time still ends the spec stage. The clean CI run of 12b16dc
+took 50.1 minutes and 273 CPU minutes, that of 991774d, with the pi before
+the retiming, 50.0 minutes and 283 CPU minutes, and that of 226ab3b, before
+the phase interpolator, 25.0 minutes and 154.8 CPU minutes.
 
 Earlier CI runs give the scale. Before the layout the CI run took 13.8
 minutes and 80 CPU minutes. With the drawn block before the resize (commit
@@ -1946,31 +1946,40 @@ corner.
 Open items
 ----------
 
-The phase interpolator's two rows are missed and stand in
-``signoff/pending``, with the items of its mode that go with them. The items
+One row of the phase interpolator is missed and stands in
+``signoff/pending``, with the planted fault that waits for it. The items
 after those are known and not yet acted on, none of them fails a row, and
 the one stretch goal that is missed is listed first among them.
 
-- ``pi_dnl`` is missed at tt and ``ss_m40C_1v71`` (0.765 and 0.546 steps
-  against 0.5) and met at ``ss_100C_1v71`` and ``ff_m40C_1v89`` (0.453 and
-  0.448), in the clean CI run of 2984577 (Phase interpolator). ``pi_inl`` is
-  met at every corner. With one decode gate, flop and switch pair a unit,
-  the steps inside a quadrant are even at every corner; the largest ones sit
-  next to a quadrant boundary. The attempts are in ``doc/failures/pi-*.md``.
-  The planted decode slip waits in ``signoff/pending`` until the DNL row
-  passes without it, because a fault check needs a row that the clean
-  design passes and the INL row does not see the slip.
+- ``pi_dnl`` is missed at tt (0.765 steps against 0.5) and met at
+  ``ss_100C_1v71``, ``ss_m40C_1v71`` and ``ff_m40C_1v89`` (0.475, 0.416 and
+  0.448), in the clean CI run of bc6b82b (Phase interpolator). ``pi_inl`` is
+  met at every corner (0.91 to 1.83 steps). At tt the units switch 55 to
+  125 ps before the measured crossing, and the first crossing after a
+  quadrant boundary shows only part of its step. One variant met both rows
+  at every corner, but it moved the clock path deck's TG closes at
+  ``ss_m40C_1v71`` over a period, which the model cannot use. The attempts
+  are in ``doc/failures/pi-switch-timing.md``. The planted decode slip waits
+  in ``signoff/pending`` until the DNL row passes without it, because a
+  fault check needs a row that the clean design passes and the INL row does
+  not see the slip. The pi's row-line slip is caught by ``pi_inl``
+  meanwhile.
+- At ``ss_m40C_1v71`` clk2cmos's delay depends on the phase code (494 to
+  533 ps from the pi's crossing to the even close in a probe of the pi
+  before its c5 buffers), so the clock path deck's
+  even TG closes step by 49 to 61 ps inside a quadrant and by under 4 ps
+  across its boundaries and span 665.6 of the 666.7 ps that the model
+  accepts (``doc/failures/clk2cmos-code-delay.md``).
 - 2-step moves across a quadrant boundary still make runts on the TG clocks
-  and slip the divider (6 to 8 slips at the four corners). The lane itself
-  runs at a static code and the model's words generator has no runts, so
-  neither sees it, but on a chip a slip during the phase step moves the
-  stream by two bits (``doc/failures/pi-boundary-runts.md``).
-- The duty-cycle error at ``dck`` is 9 to 27 ps at held codes at tt,
-  ``ss_100C_1v71`` and ``ff_m40C_1v89`` and 146 ps at ``ss_m40C_1v71``,
-  against the 5 ps budget, and the pi draws 4.55 mW at tt in its bench
-  against 4 mW. At ``ss_m40C_1v71`` clk2cmos's delay also depends on the
-  code, so the clock path deck's TG closes span 666.3 of the 666.7 ps that
-  the model accepts (``doc/failures/pi-switch-timing.md``).
+  (narrowest TG pulse 71 to 97% of nominal) and slipped the divider once at
+  ``ss_m40C_1v71`` (none at the other corners). The lane itself runs at a
+  static code and the model's words generator has no runts, so neither sees
+  it, but on a chip a slip during the phase step moves the stream by two
+  bits (``doc/failures/pi-boundary-runts.md``).
+- The duty-cycle error at ``dck`` is 5.0 to 19.5 ps at held codes at tt,
+  ``ss_100C_1v71`` and ``ff_m40C_1v89`` and 102 ps at ``ss_m40C_1v71``,
+  against the 5 ps budget, and the pi draws 4.65 mW at tt in its bench
+  against 4 mW.
 - The pi takes its code on dck's rising edge. The logic's ``ph`` bits come
   from flops on ``clk_187``, which dck itself clocks through the dividers,
   so their arrival against that edge is fixed at each corner but has not

@@ -408,9 +408,9 @@ no row of theirs is in the locked limits.
        ``tg_pulse_min_pct`` and ``div_slips`` from the same bench. The logic
        bench checks on every ``clk_187`` cycle of every case that no code
        move exceeds 2 steps, and ``make pi-turn`` runs the whole turn at
-       ``ss_100C_1v71``. ``pi_inl`` is met at every corner, ``pi_dnl`` at
-       ``ss_100C_1v71`` and ``ff_m40C_1v89`` only, and stands in
-       ``signoff/pending`` (0.765 and 0.546 steps at tt and
-       ``ss_m40C_1v71``). The boundary moves still make runts and divider
-       slips (Phase interpolator, and the failure notes
+       ``ss_100C_1v71``. In the clean CI run of bc6b82b ``pi_inl`` is met at
+       every corner and ``pi_dnl`` at every corner but tt, where it stands
+       in ``signoff/pending`` (0.765 steps). The boundary moves still make
+       runts (narrowest TG pulse 71 to 97%) and one divider slip at
+       ``ss_m40C_1v71`` (Phase interpolator, and the failure notes
        ``pi-switch-timing.md`` and ``pi-boundary-runts.md``).

@@ -261,7 +261,9 @@ Figures
      - 482
      - at most 300
 
-The INL is met at every corner, and the DNL at every corner but tt. Inside a
+The clean CI run of bc6b82b (``signoff run signoff/lane.toml``, bench ``pi``)
+gave the same figures to three digits at every corner, with 413, 364, 392
+and 470 s of wall time. The INL is met at every corner, and the DNL at every corner but tt. Inside a
 quadrant the steps lie between 0.7 and 1.45 at every corner. At tt the steps
 next to the boundaries miss (0.24 from code 0 to 1, then 1.57, and 1.46 to
 1.62 at steps 31, 33, 65, 95, 97 and 127, counted as the bench prints them):

@@ -17,7 +17,7 @@ The bench runs the quadrature clock with the I clock's first rising edge at
 clock phase is therefore the same everywhere, and only the phase code that
 the training finds on the model places the sampling instant.
 
-.. list-table:: Power by block at ``tt_27C_1v80`` (clean CI run of 2984577, ``signoff run signoff/lane.toml``, bench ``lane``, DFE halves extracted, other blocks schematic, phase code 19)
+.. list-table:: Power by block at ``tt_27C_1v80`` (clean CI run of bc6b82b, ``signoff run signoff/lane.toml``, bench ``lane``, DFE halves extracted, other blocks schematic, phase code 19)
    :header-rows: 1
 
    * - Block (instance)
@@ -35,7 +35,7 @@ the training finds on the model places the sampling instant.
    * - ctle (``xctle``)
      - ``vdd``
      - signal and calibration pairs, loads
-     - 5.11
+     - 5.13
    * - shift_dac (``xshift``)
      - ``vdd``
      - off at code 64
@@ -47,7 +47,7 @@ the training finds on the model places the sampling instant.
    * - pi (``xpi``)
      - ``vdd``
      - mixing tail, decode and retiming flops
-     - 3.70
+     - 3.71
    * - clk2cmos (``xclk2cmos``)
      - ``vdd``
      - four TG clocks, ``dck``
@@ -55,19 +55,19 @@ the training finds on the model places the sampling instant.
    * - dfe_half even (``xeven``)
      - ``vdd``
      - ck2cml, trim and h1 DACs, cal_force
-     - 3.21
+     - 3.22
    * -
      - ``vddl``
      - two slicers, mux, retiming latch
-     - 14.17
+     - 14.20
    * - dfe_half odd (``xodd``)
      - ``vdd``
      - ck2cml, trim and h1 DACs, cal_force
-     - 3.21
+     - 3.22
    * -
      - ``vddl``
      - two slicers, mux, retiming latch
-     - 14.17
+     - 14.20
    * - cml2cmos even and odd (``xc2ce``, ``xc2co``)
      - ``vdd``
      -
@@ -83,24 +83,24 @@ the training finds on the model places the sampling instant.
    * - total (``power_total_mw``)
      -
      -
-     - 54.51
+     - 54.62
 
-The total is 54.51 mW, which at 3 Gb/s is the run's 18.17 pJ/bit, against
+The total is 54.62 mW, which at 3 Gb/s is the run's 18.21 pJ/bit, against
 the 25 pJ/bit row and the 20 pJ/bit design target. The two DFE halves take
 64% of it, most of that on ``vddl`` in the six CML latches and the two muxes.
 Before the phase interpolator the lane drew 57.3 mW (19.1 pJ/bit, clean CI
 run of 226ab3b). The quadrature clock path now costs 10.6 mW against 12.6 mW
 for the two 2 mA clkbufs and clk2cmos: the I and Q clkbufs run at 150 µA
 because their load pole only has to make slow edges for the pi, the pi adds
-3.70 mW (3.17 mW before its units were retimed, in the clean CI run of
+3.71 mW (3.17 mW before its units were retimed, in the clean CI run of
 991774d), and clk2cmos draws 0.9 mW more than before, because its
 self-biased input inverters pass more crowbar current on the pi's slower
 edges.
 
-At tt the lane leaves 17.5 mW (5.8 pJ/bit) under 24 pJ/bit, against the
+At tt the lane leaves 17.4 mW (5.8 pJ/bit) under 24 pJ/bit, against the
 9 mW that an edge path for the bang-bang CDR needs. The largest shares
-after the latches are clk2cmos (6.34 mW), the CTLE (5.11 mW), the ``vdd``
-share of the halves (6.42 mW, of which the DACs' constant balancing current
+after the latches are clk2cmos (6.34 mW), the CTLE (5.13 mW), the ``vdd``
+share of the halves (6.43 mW, of which the DACs' constant balancing current
 is a part that this table does not split, because the drawn halves are one
-extracted netlist) and the pi (3.70 mW). These are where a saving would be
+extracted netlist) and the pi (3.71 mW). These are where a saving would be
 looked for first.
