@@ -338,24 +338,25 @@ a rising edge of dck as in the pi bench, and reports the narrowest and widest TG
 pulse over the turn against the pulse at code 0 and the divider's periods and
 slips.
 
-.. list-table:: Whole turn (``signoff sim signoff/lane.toml pi_turn --corner ss_100C_1v71``, schematic)
+.. list-table:: Whole turn (``signoff sim signoff/lane.toml pi_turn --corner ss_100C_1v71``, schematic, pi of the clean CI run of bc6b82b)
    :header-rows: 1
 
    * - Figure
      - Value
    * - Narrowest TG pulse, % of nominal (``tg_pulse_min_pct``)
-     - 92.0
+     - 99.3
    * - Widest TG pulse, % of nominal (``tg_pulse_max_pct``)
-     - 111.5
+     - 102.2
    * - Divider periods over the turn (``div_periods``)
      - 510
    * - Divider slips (``div_slips``)
      - 0
-   * - CPU, s
-     - 1422
+   * - Wall time, s (one ngspice thread, no other job on the machine)
+     - 2404
 
-The whole turn was run on the pi before its units were retimed (the design
-of the clean CI run of 991774d) and has not been run again since.
+The pi before its units were retimed (the design of the clean CI run of
+991774d) gave 92.0 and 111.5% and no slip in 1422 CPU s. The run is under
+the bench's 60-minute limit with a third to spare.
 Single steps held for eight periods make no runt and keep the divider's count
 at this corner, so the runts in the pi bench come from the 2-step boundary
 moves alone.
