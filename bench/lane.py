@@ -36,6 +36,19 @@ MAX_STEP = "10p"             # against 5 ps, moves the slicer input by 2.2 mV at
 # from a sub-fs step that takes about 17 points to grow back, so breakpoints closer than this are merged.
 MIN_BREAK = "10f"
 
+# NEIGHBOUR STEPS
+# The neighbour's current steps on in 100 ps, so vddl droops through the package while compared bits
+# pass. Steps 24 UI plus 2/7 of a clock period apart place the deepest droop at evenly spread points of
+# the clock period and on different bits; 250 bits take seven. Each step holds, then ramps off over about
+# one period of the package resonance, so the next one starts from a settled supply.
+NEIGHBOUR_AMPS = 30e-3       # the datasheet's droop step, about 60 mV at the die
+NEIGHBOUR_FIRST = 20e-9      # after the first compared word
+NEIGHBOUR_SPACING = (24 + 2 / 7) * UI
+NEIGHBOUR_HOLD = 3e-9
+NEIGHBOUR_RAMP = 3e-9
+NEIGHBOUR_TAIL = 32 * UI     # a step's bits still reach two whole words before the run ends
+DROOP_WINDOW = 2e-9          # the first droop's lowest point comes about 1.4 ns after the step
+
 CONFIG = "signoff/lane.toml"
 MODEL_DECKS = list(build.NEEDED)        # the decks whose figures the model reads
 LANE_DECKS = list(build.FRONT_NEEDED)   # those that training and the comparison need
@@ -53,6 +66,9 @@ CODE_BUSES = ["trim_ea", "trim_eb", "trim_oa", "trim_ob", "h1_e", "h1_o", "shift
 CODE_PORT = re.compile(r"(trim_ea|trim_eb|trim_oa|trim_ob|h1_e|h1_o|shift|ph)(\d)$")
 SUPPLY_NETS = ("vdd", "vddl")
 HELD_LOW = ["cal", "force_en_e", "force_val_e", "force_en_o", "force_val_o"]
+# The deserialiser's first samplers: each half's data and the clock that samples it on its rising edge.
+SAMPLER_NETS = {"date": "date", "dato": "dato", "cka": "xdeser.cka", "ckb": "xdeser.ckb"}
+SAMPLERS = [("date", "cka"), ("dato", "ckb")]
 
 
 class BenchError(RuntimeError):
@@ -391,7 +407,9 @@ def lane_deck(config, title, levels, stop, codes, probes, hold=0.0, meters=()):
         "* SUPPLIES AND BIAS",
         "vsupply vdd 0 {vdd}",
         "vlatch board 0 {vdd}",
-        "xpackage board vddl package step=0",
+        "xpackage board die package step=0",
+        "vlane_vddl vddl die 0",
+        neighbour_source(neighbour_steps(stop)),
         "iref 0 iref 50u",
         "",
         "* BLOCK SUPPLIES",
@@ -423,6 +441,27 @@ def lane_deck(config, title, levels, stop, codes, probes, hold=0.0, meters=()):
         lines.append(f"let {name} = {expression}")
     lines += [f"wrdata {title}.txt {' '.join(probes)}", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def neighbour_steps(stop):
+    steps = []
+    while NEIGHBOUR_FIRST + len(steps) * NEIGHBOUR_SPACING + DROOP_WINDOW + NEIGHBOUR_TAIL <= stop:
+        steps.append(NEIGHBOUR_FIRST + len(steps) * NEIGHBOUR_SPACING)
+    if not steps:
+        raise BenchError(f"a run of {stop * 1e9:.1f} ns has no room for a neighbour step")
+    return steps
+
+
+def neighbour_source(steps):
+    """The neighbour's current at the package's die node, outside the lane's own vddl meter."""
+    points = [(0.0, 0.0)]
+    for start in steps:
+        points += [(start, 0.0), (start + 100e-12, NEIGHBOUR_AMPS), (start + NEIGHBOUR_HOLD, NEIGHBOUR_AMPS),
+                   (start + NEIGHBOUR_HOLD + NEIGHBOUR_RAMP, 0.0)]
+    times = [t for t, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError("neighbour steps overlap")
+    return prbs.pwl_text("ineighbour", "die", *map(np.array, zip(*points)))
 
 
 # STAGES
@@ -522,9 +561,15 @@ def lane_bench(config, args, plan):
 
     probes = {"slp": "v(xrx.slp)", "sln": "v(xrx.sln)", "padp": "v(padp)", "padn": "v(padn)",
               "tgeb": "v(xrx.tgeb)", "tgob": "v(xrx.tgob)", "clk187": "v(clk187)", "isupply": "i(vsupply)",
-              "ilatch": "i(vlatch)"}
+              "ilatch": "i(vlane_vddl)", "vddl": "v(vddl)"}
+    probes.update({name: f"v(xrx.{net})" for name, net in SAMPLER_NETS.items()})
     probes.update({f"dout{k}": f"v(dout{k})" for k in range(measure.WORD_BITS)})
     probes.update({f"i_{block}_{supply}": f"i(vmeter_{block}_{supply})" for block, supply, _ in meters})
+    for probe in args.probe or []:
+        name, _, expression = probe.partition("=")
+        if not name.isidentifier() or not expression or name in probes:
+            raise BenchError(f"--probe {probe!r} is not a new NAME=EXPRESSION")
+        probes[name] = expression
     hold = 1.0 if args.charged_start else 0.0
     deck = lane_deck(lane_config, "lane", levels, stop, plan["codes"], probes, hold, meters)
     log = run_decks(folder, [("lane", deck)], 1)["lane"]
@@ -544,7 +589,17 @@ def lane_bench(config, args, plan):
     span_stop = kept_edges[-1]
     compared = np.arange(result["offset"], result["offset"] + result["bits"])
 
-    # energy, power by block and pad offset
+    # droop at the die, each step inside the compared bits
+    steps = neighbour_steps(stop)
+    late = [start for start in steps
+            if not span_start < start < span_stop - measure.WORD_BITS * UI - DROOP_WINDOW]
+    if late:
+        raise BenchError(f"neighbour steps at {', '.join(f'{t * 1e9:.2f}' for t in late)} ns miss the compared bits")
+    droops = measure.droop_depths_mv(table["time"], table["vddl"], vdd, steps, DROOP_WINDOW)
+    timing_margins = [measure.setup_hold_ps(table["time"], table[data], table[clock], vdd / 2, span_start, span_stop)
+                      for data, clock in SAMPLERS]
+
+    # energy, power by block and pad offset; the lane's vddl is metered after the neighbour's node
     supply = np.full_like(table["time"], vdd)
     energy = measure.energy_pj_per_bit(table["time"], [(supply, table["isupply"]), (supply, table["ilatch"])],
                                        span_start, span_stop, UI)
@@ -583,6 +638,11 @@ def lane_bench(config, args, plan):
         "pad_delay_ps": pad_delay * 1e12,
         "ph": codes["ph"],
         "ph_offset_ui": timing["offset"],
+        "droop_mv": droops.min(),
+        "droop_max_mv": droops.max(),
+        "droop_steps": len(steps),
+        "deser_setup_ps": min(setup for setup, _ in timing_margins),
+        "deser_hold_ps": min(hold for _, hold in timing_margins),
         **power_figures(power, energy),
     }
     # A lane that decided a bit wrong has no margin to compare, so the agreement figure is left out and its row fails.
@@ -620,7 +680,7 @@ def main():
                     "one corner.",
         epilog="Development only: --stand-in --plan runs the lane stage alone on the behavioural receiver of "
                "tests/stand_ins with the front end, codes and sampling instants of a case file, and --bits and "
-               "--charged-start change the pattern; sign-off runs use none.")
+               "--charged-start change the pattern, and --probe saves more nets; sign-off runs use none.")
     parser.add_argument("bench", choices=["model", "lane"])
     parser.add_argument("--eye", help="lane: write the slicer input eye over 2 UI to this PNG")
     parser.add_argument("--frontend-out", help="model: write the corner's front-end record here and stop")
@@ -629,6 +689,8 @@ def main():
     parser.add_argument("--stand-in", action="store_true", help="behavioural receiver (development)")
     parser.add_argument("--plan", help="front end, codes and sampling instants for --stand-in (development)")
     parser.add_argument("--bits", type=int, default=BITS, help="pattern length (development)")
+    parser.add_argument("--probe", action="append",
+                        help="lane: save NAME=EXPRESSION in the lane's waveform table too (development)")
     parser.add_argument("--charged-start", action="store_true",
                         help="hold a 1 through the operating point, so the coupling starts charged (development)")
     args = parser.parse_args()

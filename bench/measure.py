@@ -208,6 +208,46 @@ def mean_power(time, volts, amps, start, stop):
     return np.trapezoid(power, grid) / (stop - start)
 
 
+# SUPPLY DROOP
+def droop_depths_mv(time, supply, level, steps, window):
+    """Depth in mV below level of supply's lowest point within window after each step time."""
+    if not len(steps):
+        raise MeasureError("no supply steps to measure")
+    depths = []
+    for step in steps:
+        if step < time[0] or step + window > time[-1]:
+            raise MeasureError(f"supply step at {step:g} s lies outside the waveform")
+        inside = (time >= step) & (time <= step + window)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"no samples after the supply step at {step:g} s")
+        depths.append((level - supply[inside].min()) * 1e3)
+    return np.array(depths)
+
+
+# SAMPLER TIMING
+def setup_hold_ps(time, data, clock, level, start, stop):
+    """Least setup and least hold in ps of data about the rising clock edges between start and stop.
+
+    Setup runs from the last crossing of level by data before an edge to the edge, hold from the edge
+    to the next crossing. An edge with no data crossing on one side adds nothing to that side.
+    """
+    edges = crossings(time, clock, level, rising=True)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if not len(edges):
+        raise MeasureError("no rising clock edge in the span")
+    changes = np.sort(np.r_[crossings(time, data, level, True), crossings(time, data, level, False)])
+    if not len(changes):
+        raise MeasureError("the data never cross the level")
+    place = np.searchsorted(changes, edges)
+    before = place > 0
+    after = place < len(changes)
+    if not before.any() or not after.any():
+        raise MeasureError("no data crossing on one side of the clock edges")
+    setup = edges[before] - changes[place[before] - 1]
+    hold = changes[place[after]] - edges[after]
+    return setup.min() * 1e12, hold.min() * 1e12
+
+
 # PAD OFFSET
 def symbol_history(levels, indices, memory):
     """Rows of the sent level at each index and the memory - 1 levels before it, zero before the pattern."""

@@ -55,6 +55,12 @@ def test_stand_in_lane_has_no_errors(tmp_path):
         100 * abs(figures["model_margin_mv"] - figures["margin_mv"]) / figures["margin_mv"], rel=1e-3)
     assert figures["margin_error_pct"] < 10
     assert 1000 < (tmp_path / "eye.png").stat().st_size < 100_000
+    # five neighbour steps fit 200 bits, each 30 mA into the package's 2.2 ohm resonance
+    assert figures["droop_steps"] == 5
+    assert 50 < figures["droop_mv"] <= figures["droop_max_mv"] < 80
+    # each half's data change at most once a clock period about the stand-in's dck and dckb rises
+    assert 0 < figures["deser_setup_ps"] < 667 and 0 < figures["deser_hold_ps"] < 667
+    assert figures["deser_setup_ps"] + figures["deser_hold_ps"] < 667
 
 
 def test_stand_in_power_by_block(tmp_path):

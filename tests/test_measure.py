@@ -161,6 +161,86 @@ def test_energy_span_outside_waveform_raises():
         measure.energy_pj_per_bit(time, [supply], 5e-9, 5e-9, UI)
 
 
+# SUPPLY DROOP
+def dip(time, centre, depth, width=0.5e-9):
+    return depth * np.clip(1 - np.abs(time - centre) / width, 0, None)
+
+
+def test_droop_depth_of_each_step():
+    time = uneven_grid(0, 30e-9)
+    supply = 1.71 - dip(time, 6e-9, 0.060) - dip(time, 16e-9, 0.030)
+    depths = measure.droop_depths_mv(time, supply, 1.71, [5e-9, 15e-9], 2e-9)
+    assert depths == pytest.approx([60, 30], abs=0.2)
+    reversed_order = measure.droop_depths_mv(time, supply, 1.71, [15e-9, 5e-9], 2e-9)
+    assert reversed_order == pytest.approx([30, 60], abs=0.2)
+
+
+def test_droop_before_its_step_is_not_counted():
+    time = uneven_grid(0, 30e-9)
+    supply = 1.8 - dip(time, 4e-9, 0.060)
+    assert measure.droop_depths_mv(time, supply, 1.8, [5e-9], 2e-9) == pytest.approx([0], abs=0.01)
+
+
+def test_droop_needs_its_steps_inside_the_waveform():
+    time = uneven_grid(0, 10e-9)
+    supply = np.full_like(time, 1.8)
+    with pytest.raises(MeasureError):
+        measure.droop_depths_mv(time, supply, 1.8, [9e-9], 2e-9)
+    with pytest.raises(MeasureError):
+        measure.droop_depths_mv(time, supply, 1.8, [], 2e-9)
+
+
+# SAMPLER TIMING
+def square(time, period, delay, vdd=1.8, edge=20e-12):
+    """A square wave of period that rises at delay, with linear edges."""
+    phase = np.mod(time - delay, period)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - period / 2) / edge, 0, 1)
+    return vdd * (rise - fall)
+
+
+def test_setup_and_hold_of_known_data():
+    # data change every 600 ps, 150 ps before each clock rise; the edges' midpoints set the crossings
+    time = np.arange(0, 20e-9, 1e-12)
+    clock = square(time, 600e-12, 460e-12)
+    data = square(time, 1200e-12, 300e-12)
+    setup, hold = measure.setup_hold_ps(time, data, clock, 0.9, 2e-9, 18e-9)
+    assert setup == pytest.approx(160, abs=1)
+    assert hold == pytest.approx(440, abs=1)
+
+
+def test_setup_and_hold_take_the_least_of_uneven_edges():
+    time = np.arange(0, 10e-9, 1e-12)
+    clock = square(time, 1000e-12, 500e-12)
+    early = np.where(time < 5e-9, square(time, 2000e-12, 200e-12), square(time, 2000e-12, 100e-12))
+    late = np.where(time < 5e-9, square(time, 2000e-12, 100e-12), square(time, 2000e-12, 200e-12))
+    for data in (early, late):
+        setup, hold = measure.setup_hold_ps(time, data, clock, 0.9, 1e-9, 9e-9)
+        assert setup == pytest.approx(300, abs=1)
+        assert hold == pytest.approx(600, abs=1)
+
+
+def test_setup_is_taken_at_the_rising_clock_edge():
+    time = np.arange(0, 10e-9, 1e-12)
+    clock = square(time, 1000e-12, 500e-12)
+    data = square(time, 2000e-12, 300e-12)
+    setup, _ = measure.setup_hold_ps(time, data, clock, 0.9, 1e-9, 9e-9)
+    inverted, _ = measure.setup_hold_ps(time, data, 1.8 - clock, 0.9, 1e-9, 9e-9)
+    assert setup == pytest.approx(200, abs=1)
+    assert inverted == pytest.approx(700, abs=1)
+
+
+def test_setup_needs_clock_edges_and_data_crossings():
+    time = np.arange(0, 10e-9, 1e-12)
+    clock = square(time, 1000e-12, 500e-12)
+    with pytest.raises(MeasureError):
+        measure.setup_hold_ps(time, np.zeros_like(time), clock, 0.9, 1e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        measure.setup_hold_ps(time, clock, np.zeros_like(time), 0.9, 1e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        measure.setup_hold_ps(time, clock, clock, 0.9, 9.8e-9, 9.9e-9)
+
+
 # PAD MEAN
 def pad_waveform(levels, offset, start=2e-9):
     """Pad differential of a channel with a long first-order tail, plus a fixed offset."""

@@ -38,6 +38,9 @@ bqn qn vss V = v(vddl) - 0.2 - 0.2*v(dech)
 .subckt standin_deser de do dck dckb d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 clk187 clk94 vdd vss
 abridge [de do dck] [ded dod dckd] logic_in
 ainv dckd dckdb invert
+* sampler clock nets named as in the deserialiser: even bits on the dck rise, odd bits on the dckb rise
+rcka dck cka 1
+rckb dckb ckb 1
 
 * shift registers, even on the rising edge and odd on the falling edge
 ae1 ded dckd NULL NULL e1 NULL flop
