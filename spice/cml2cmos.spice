@@ -2,8 +2,10 @@
 
 * LEVEL SHIFT
 * The vddl levels leave no room for a mirror load under an NMOS pair, so followers first move them down by about one threshold.
-XMfp vdd inp fp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1 ; low threshold, bootstrapped gate loads the latch little
-XMfn vdd inn fn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1
+* Each follower sits in its own p-well over deep n-well with its body on its source. Without the body effect the pair keeps
+* its tail headroom while the latch output is still settling, so the delay hardly follows vddl when it droops.
+XMfp vdd inp fp fp sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1 ; low threshold, bootstrapped gate loads the latch little
+XMfn vdd inn fn fn sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1
 XMtfp fp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 ; 2 units, sets the falling slew on the pair gates
 XMtfn fn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
 
@@ -22,6 +24,8 @@ XMi1n out nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435
 * WIRE LOADS
 Cest_fp fp vss 2f ; wire estimate
 Cest_fn fn vss 2f ; wire estimate
+Cest_fp_well fp vss 8f ; estimate, p-well of about 80 um2 to the deep n-well
+Cest_fn_well fn vss 8f ; estimate, p-well of about 80 um2 to the deep n-well
 Cest_na na vss 2f ; wire estimate
 Cest_nb nb vss 2f ; wire estimate
 Cest_tail tail vss 1f ; wire estimate

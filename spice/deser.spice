@@ -9,20 +9,11 @@ XMckb_n ckb dck vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=
 Cest_cka cka vss 20f ; wire estimate
 Cest_ckb ckb vss 5f ; wire estimate
 
-* DATA DELAY
-* de and do pass two inverters before their samplers. This moves the sampling window later, away from the late clock edge at the slow corners.
-XMdle1_p de1 de vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1 ; about 25 ps a stage at ss
-XMdle1_n de1 de vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMdle2_p de2 de1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
-XMdle2_n de2 de1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMdlo1_p do1 do vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
-XMdlo1_n do1 do vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-XMdlo2_p do2 do1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=1
-XMdlo2_n do2 do1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1
-
 * EVEN SHIFT REGISTER
+* The samplers take de and do straight from cml2cmos. Any delay on the data side moves the sampling edge towards the
+* data transitions at the slow corners, where the data arrive late under a latch-supply droop.
 * One stage longer than the odd register, so each word pairs an even bit with the odd bit launched after it.
-Xe0 de2 cka e0 vdd vss dff
+Xe0 de cka e0 vdd vss dff
 Xe1 e0 cka e1 vdd vss dff
 Xe2 e1 cka e2 vdd vss dff
 Xe3 e2 cka e3 vdd vss dff
@@ -34,7 +25,7 @@ Xe8 e7 cka e8 vdd vss dff
 
 * ODD SAMPLER AND SHIFT REGISTER
 * do is sampled on the dckb edge and moved to the cka domain half a period later, so both registers shift together.
-Xos do2 ckb os vdd vss dff
+Xos do ckb os vdd vss dff
 Xo0 os cka o0 vdd vss dff
 Xo1 o0 cka o1 vdd vss dff
 Xo2 o1 cka o2 vdd vss dff
