@@ -6,8 +6,8 @@
 * its tail headroom while the latch output is still settling, so the delay hardly follows vddl when it droops.
 XMfp vdd inp fp fp sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1 ; low threshold, bootstrapped gate loads the latch little
 XMfn vdd inn fn fn sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 m=1
-XMtfp fp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 ; 2 units, sets the falling slew on the pair gates
-XMtfn fn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+XMtfp fp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3 ; 3 units, sets the falling slew on the pair gates and the shift that keeps ina out of triode
+XMtfn fn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 
 * AMPLIFIER
 * While inb holds the tail, the mirror gives it no current, so the tail and nb fall to vss and nb swings rail to rail.
