@@ -220,28 +220,28 @@ miss their budget.
      - 0.3322
    * - Rising delay of cml2cmos, ps (``cml2cmos``)
      - at most 120
-     - 103.3
-     - 89.5
-     - **128.4**
-     - 85.89
-     - 95.79
-     - 95.79
+     - 97.64
+     - 86.8
+     - 116.1
+     - 83.36
+     - 91.82
+     - 91.82
    * - Falling delay of cml2cmos, ps (``cml2cmos``)
      - at most 120
-     - 108.1
-     - 110.7
-     - **132.8**
-     - 100.9
-     - 110.5
-     - 110.5
+     - 110.2
+     - 108.3
+     - **121.4**
+     - 98.18
+     - 110.1
+     - 110.1
    * - Power of cml2cmos, mW (``cml2cmos``)
      - at most 1.5
-     - 1.099
-     - 1.302
-     - 0.7499
-     - 1.447
-     - 1.201
-     - 1.201
+     - 1.489
+     - **1.555**
+     - 1.046
+     - **1.693**
+     - **1.528**
+     - **1.528**
    * - Deserialiser word errors in 12 words (``deser``)
      - at most 0
      - 0
@@ -495,9 +495,14 @@ What missed
   ``ck2cml``, which shortened the TG lead by 6 to 7.5 ps and so leaves the held
   input less time before the latch regenerates. The select loop, which
   measures its own retiming setup (34.6 ps here), keeps 131.8 ps of slack.
-- **cml2cmos at** ``ss_27C_1v71_rclow``. 128 and 133 ps against about 120 ps,
-  inside the 126 to 145 ps of the locked slow corners (datasheet), so no new
-  case. ``cml2cmos`` was not resized.
+- **cml2cmos.** Its three rows come from a later run of the cml2cmos bench
+  alone (``bench/crossed/run.sh cml2cmos``), after its followers moved into
+  p-wells of their own with three tail units each. The bench now takes the
+  worse of a quiet and a 60 mV drooped input. The falling delay at
+  ``ss_27C_1v71_rclow`` is 121.4 ps against about 120 ps, 0.1 ps above the
+  121.3 ps of ``ss_m40C_1v71`` (datasheet), so no new case. The power
+  misses 1.5 mW at four crossings by up to 0.19 mW, as it does at
+  ``tt_27C_1v80`` and ``ff_m40C_1v89``.
 - **Select-loop slack not given** at ``ss_m40C_1v89``. The retiming replicas
   still capture at the last point of the loop bench's setup sweep, 21 ps
   before the TG close, where their D to Q is within 3% of its least value.

@@ -217,6 +217,12 @@ OpenROAD flow of the RTL (flow).
        (``make lane CORNER=CORNER``)
      - extracted
      - Lane results
+   * - ``lane_droop`` (a row of ``signoff/lane.toml`` itself)
+     - at least 50 mV at every neighbour step
+     - all four
+     - ``signoff sim signoff/lane.toml lane --corner CORNER``
+     - extracted
+     - Lane results
    * - ``select_slack``
      - at least 30 ps
      - ``ss_100C_1v71``, ``ss_m40C_1v71``
@@ -551,9 +557,20 @@ whole transistor lane:
   clock-path deck at the corner;
 - the transmitter holds zero differential through the operating point and
   3 ns of idle, then sends 250 PRBS7 bits through the channel and pads;
+- ``vddl`` comes through the bench package, and the neighbour's current
+  steps by 30 mA in 100 ps at the die node seven times while compared bits
+  pass, starting at 20 ns and 24 UI plus 2/7 of a clock period apart, so the
+  deepest droop meets seven evenly spread points of the clock period on
+  different bits. Each step holds 3 ns and ramps off over 3 ns, about one
+  period of the package resonance. The least droop at the die over the
+  seven steps is ``droop_mv`` (row ``lane_droop``, at least 50 mV);
 - the deserialised bits are compared with those sent after the channel
   delay, deserialiser latency and word alignment, and energy is taken from
-  ``vdd`` and ``vddl`` over the compared words;
+  ``vdd`` and from the lane's own ``vddl`` current, metered after the die
+  node, over the compared words, so the neighbour's current is left out;
+- ``deser_setup_ps`` and ``deser_hold_ps`` are the least setup and hold of
+  the deserialiser's two first samplers over the compared words, from each
+  data crossing of ``vdd``/2 to the rising edge of its sampling clock;
 - the sampling margin is the least distance of the slicer input from its
   threshold over the compared bits, read on transistors at the lane's own TG
   closes with the thresholds at the trained codes, and computed by the model
@@ -576,7 +593,7 @@ The bench fails when the mean pad differential over the compared bits
 exceeds 5 mV, which would mean a charged coupling capacitor. Nothing in the
 lane run comes from a whole-lane probe or from codes derived by the bench.
 
-.. list-table:: Lane figures (clean CI run of c141f15, ``signoff run signoff/lane.toml``, bench ``lane``, DFE halves extracted, other blocks schematic)
+.. list-table:: Lane figures (clean CI run of a75ec33, ``signoff run signoff/lane.toml``, bench ``lane``, DFE halves extracted, other blocks schematic)
    :header-rows: 1
 
    * - Figure
@@ -592,35 +609,59 @@ lane run comes from a whole-lane probe or from codes derived by the bench.
      - 0
      - 0
    * - Bits compared (``bits_compared``)
-     - 208
-     - 208
+     - 192
+     - 192
      - 192
      - 192
      - 127
-   * - Energy per bit, pJ, ``vdd`` and ``vddl``, clock path and
+   * - Energy per bit, pJ, ``vdd`` and the lane's own ``vddl``, clock path and
        deserialiser included (``energy_pj_per_bit``)
-     - 19.11
-     - 16.56
-     - 16.90
-     - 21.37
+     - 18.36
+     - 15.77
+     - 16.10
+     - 20.48
      - 25 at tt
+   * - Least droop at the die over the seven steps, mV (``droop_mv``)
+     - 63.5
+     - 62.7
+     - 62.8
+     - 63.5
+     - 50 (``lane_droop``)
+   * - Deepest droop at the die, mV (``droop_max_mv``)
+     - 66.3
+     - 65.6
+     - 65.3
+     - 66.9
+     -
+   * - Least setup at the deserialiser's samplers, ps (``deser_setup_ps``)
+     - 364
+     - 260
+     - 182
+     - 428
+     -
+   * - Least hold at the deserialiser's samplers, ps (``deser_hold_ps``)
+     - 289
+     - 360
+     - 330
+     - 228
+     -
    * - Sampling margin, model, mV (``model_margin_mv``)
-     - 210.1
-     - 262.5
-     - 282.6
-     - 152.0
+     - 206.3
+     - 261.5
+     - 275.1
+     - 150.9
      -
    * - Sampling margin, transistors, mV (``margin_mv``)
-     - 225.7
-     - 267.1
-     - 278.9
-     - 166.5
+     - 227.7
+     - 277.7
+     - 284.3
+     - 164.1
      -
    * - Margin agreement, % (``margin_error_pct``)
-     - 6.88
-     - 1.70
-     - 1.33
-     - 8.73
+     - 9.41
+     - 5.84
+     - 3.22
+     - 8.03
      - 20
    * - Trained trims ea, eb, oa, ob
      - 20, 18, 20, 18
@@ -629,51 +670,57 @@ lane run comes from a whole-lane probe or from codes derived by the bench.
      - 20, 19, 20, 18
      -
    * - Trained h1 even, odd
-     - 9, 9
-     - 13, 13
-     - 10, 10
+     - 8, 8
+     - 10, 11
+     - 6, 10
      - 10, 9
      -
    * - Final shift code of each half (64 is zero)
-     - 99, 99
-     - 103, 103
-     - 111, 111
-     - 93, 93
+     - 100, 100
+     - 102, 102
+     - 110, 110
+     - 94, 94
      -
-   * - Bench clock phase, ps (``phase_ps``)
-     - 235.2
-     - 164.3
-     - 75.1
-     - 297.4
+   * - Trained phase code (``ph``)
+     - 19
+     - 2
+     - 114
+     - 35
      -
    * - Measured TG close against the model's sampling instant, ps (``sampling_error_ps``)
-     - 3.7
-     - 1.7
-     - 10.5
-     - 2.6
+     - 4.4
+     - 3.4
+     - -5.8
+     - 2.2
      -
    * - Mean pad differential over the compared bits, mV (``pad_mean_mv``)
-     - 0.28
-     - 0.31
-     - 0.10
-     - 0.01
+     - 0.64
+     - 0.03
+     - 0.30
+     - 0.40
      - 5
 
-Every figure in this table is from the clean CI run of c141f15, the run
+Every figure in this table is from the clean CI run of a75ec33, the run
 behind the README's results table, with both DFE halves as the extracted
-layout after the latch was resized for the drawn load. The transistors read
-the margin at the lane's own TG closes, which fall within 10.5 ps of the
-model's sampling instant (the later of TG close and latch clock edge), the
-largest at ``ss_m40C_1v71``. The margins agree within 8.8%. The trained
-trims sit up to four steps above code 16, where the drawn slicers'
-systematic offset puts them. The resize raised the energy per bit at tt from 15.8 to
-19.1 pJ, mostly through the 1.5 mA latch and clock tails.
+layout. Every run carries the neighbour's seven current steps. The
+transistors read the margin at the lane's own TG closes, which fall within
+5.8 ps of the model's sampling instant (the later of TG close and latch clock
+edge). The margins agree within 9.5%. The trained trims sit up to four steps
+above code 16, where the drawn slicers' systematic offset puts them.
+
+The least setup at the deserialiser's samplers, 182 ps at
+``ss_m40C_1v71``, is taken during a neighbour step and is 70 ps more than the
+112.5 ps that the sampler bench finds for falling data at that corner. The
+least hold, 228 ps at ``ff_m40C_1v89``, is far from the sampler's 17.9 ps.
+Before the cml2cmos followers took their bodies on their sources, the same
+steps gave 7 errors at ``ss_m40C_1v71``
+(``doc/failures/deser-droop-setup.md``).
 
 .. image:: eye_tt_27C_1v80.png
    :alt: slicer input folded on two UI, lane bench at tt_27C_1v80
 
 The eye above is the lane bench's slicer input at ``tt_27C_1v80``, folded on
-two UI over the compared bits, from the clean CI run of c141f15 (``make
+two UI over the compared bits, from the clean CI run of a75ec33 (``make
 lane`` runs the same ``signoff sim signoff/lane.toml lane --corner
 tt_27C_1v80``, DFE halves extracted, other blocks schematic).
 
@@ -1585,7 +1632,7 @@ whose 1.5 mA tail shortens the retiming latch's D to Q by 3 to 6 ps. The
 discharge pair draws 0.3 mA since the resize, so six latches take 2.9 to
 3.6 mW against the 2.2 mW budget, which six pairs at the first 0.2 mA met.
 
-.. list-table:: CML to CMOS and deserialiser
+.. list-table:: CML to CMOS and deserialiser (``signoff sim signoff/lane.toml BENCH --corner CORNER``, schematic, circuits of a75ec33)
    :header-rows: 1
 
    * - Figure (bench)
@@ -1594,18 +1641,42 @@ discharge pair draws 0.3 mA since the resize, so six latches take 2.9 to
      - ss -40 °C
      - ff -40 °C
      - Budget
-   * - cml2cmos delay, rise and fall, ps (``cml2cmos``)
-     - 96, 111
-     - **126, 135**
-     - **137, 145**
-     - 82, 91
+   * - cml2cmos delay, rise and fall, quiet input, ps (``cml2cmos``)
+     - 91, 110
+     - 111, **129**
+     - 110, 114
+     - 80, 89
      - about 120
+   * - cml2cmos delay, rise and fall, input 60 mV low, ps (``cml2cmos``)
+     - 92, 104
+     - 116, **126**
+     - 119, 121
+     - 80, 84
+     - about 120
+   * - cml2cmos delay change under the droop, ps (``droop_shift_ps``)
+     - 0.7
+     - 5.2
+     - 8.7
+     - -0.2
+     -
    * - cml2cmos power, mW (``cml2cmos``)
-     - 1.20
-     - 0.84
-     - 0.67
-     - 1.57
+     - **1.53**
+     - 1.14
+     - 0.96
+     - **1.81**
      - 1.5
+   * - Sampler setup, falling and rising data, ps (``sampler``)
+     - 69.8, -18.6
+     - 86.7, -25.8
+     - 112.5, -28.6
+     - 58.5, -13.9
+     -
+   * - Sampler hold, rising and falling data, ps (``sampler``)
+     - 26.7, -65.8
+     - 29.8, -82.7
+     - 36.7, -108.5
+     - 17.9, -54.5
+     -
    * - Deserialiser word errors in 12 words (``deser``)
      - 0
      - 0
@@ -1613,32 +1684,43 @@ discharge pair draws 0.3 mA since the resize, so six latches take 2.9 to
      - 0
      - 0
    * - Deserialiser power, mW (``deser``)
-     - 1.74
-     - 1.59
-     - 1.48
-     - 1.89
+     - 1.71
+     - 1.58
+     - 1.47
+     - 1.88
      - 6.0
    * - clk94 rise after the clk187 rise, least to most, ps (``deser``)
-     - 180.5 to 180.8
+     - 180.6 to 181.0
      - 229.2 to 229.4
-     - 244.2 to 247.4
-     - 151.1 to 152.5
+     - 244.2 to 247.2
+     - 151.1 to 152.7
      - 100 to 1000 (SDC)
    * - Word bits after the clk187 fall, least to most, ps (``deser``)
-     - 272 to 325
+     - 273 to 326
      - 335 to 420
      - 368 to 424
      - 220 to 245
      - 0 to 1000 (SDC)
 
-The two timing rows of the deserialiser come from a later run of ``signoff
-sim signoff/lane.toml deser --corner CORNER`` on the schematic, with the deck
-that measures them (commit d76488f), and the other rows of the table from
-the deck before it. Each pairs a clk94 rise with the last clk187 rise before
-it (six rises a corner), and each change of ``d0`` to ``d15`` in the 12
-compared words with the last clk187 fall before it (95 changes a corner).
-Their budgets are the ranges that ``flow/rx_ctrl.sdc`` takes for the
-logic's flow.
+The cml2cmos bench drives one converter from the levels of a retiming latch
+on a quiet ``vddl`` and one from levels 60 mV lower, each 0.4 V single-ended
+behind 400 ohm with 30 ps edges, and takes the slowest of four edges of each
+kind. The sampler bench drives the first deserialiser flop from the cml2cmos
+output inverter and clocks it through the ``cka`` inverter with all 20 clock
+inputs of ``cka`` on it. Each period moves the data transition 2 ps later
+against the clock edge, alternately rising and falling, and the figures are
+the boundaries at which the flop still takes the new value (setup) and still
+keeps the old one (hold), at ``vdd``/2 on both nets. Rising data need no
+setup, because the flop's unclocked input NMOS still pulls its first node
+low after the edge. A negative hold means the flop still keeps the old value
+when the data change up to that much before the edge. The lane's own least setup
+and hold at the samplers are in Lane results.
+
+The deserialiser's two timing rows pair each clk94 rise with the last clk187
+rise before it (six rises a corner), and each change of ``d0`` to ``d15`` in
+the 12 compared words with the last clk187 fall before it (95 changes a
+corner). Their budgets are the ranges that ``flow/rx_ctrl.sdc`` takes for
+the logic's flow.
 
 The figures in bold miss their budget. None of them is a row of the
 specification. The slicer clock-to-Q and the retiming setup bear on the
@@ -1740,13 +1822,13 @@ schematic figures, because the crossed configuration simulates every block,
      - 27.1
      - 24.7
      - 30
-   * - cml2cmos delay, rise and fall, ps (``cml2cmos``)
-     - 103, 108
-     - 90, 111
-     - **128, 133**
-     - 86, 101
-     - 96, 111
-     - 96, 111
+   * - cml2cmos delay, rise and fall, ps (``cml2cmos``, later run)
+     - 98, 110
+     - 87, 108
+     - 116, **121**
+     - 83, 98
+     - 92, 110
+     - 92, 110
      - about 120
 
 No row of the specification misses at a crossing, and no block stops
@@ -1765,9 +1847,10 @@ slack at ``ss_m40C_1v89`` (below). The misses are against block budgets:
 - The first shift step out of zero reaches 8.50 mV at
   ``ff_27C_1v80_rchigh``, where res high meets fast devices. The mean step
   there is 6.97 mV.
-- The retiming setup (30.7 ps) and cml2cmos (128 and 133 ps) at
-  ``ss_27C_1v71_rclow`` lie inside what the locked slow corners already
-  show. The setup missed at no crossing before the resize. It rose by 0.5
+- The retiming setup (30.7 ps) and the cml2cmos falling delay (121.4 ps) at
+  ``ss_27C_1v71_rclow`` lie within 0.1 ps of what the locked slow corners
+  already show. The cml2cmos row comes from a later run of its bench alone, after
+  the followers' change. The setup missed at no crossing before the resize. It rose by 0.5
   to 2.4 ps at every crossing, most likely because the faster ``ck2cml``
   shortened the TG lead.
 - The loop bench finds no retiming setup at ``ss_m40C_1v89``, because its
@@ -1851,7 +1934,7 @@ resize.
 Bench CPU time
 --------------
 
-.. list-table:: Time a corner, s, from the clean CI run of bc6b82b
+.. list-table:: Time a corner, s, from the clean CI run of a75ec33
    :header-rows: 1
 
    * - Bench
@@ -1861,49 +1944,49 @@ Bench CPU time
      - ff -40 °C
      - Budget
    * - ``model``, CPU (``cpu_s``)
-     - **427**
-     - **412**
-     - **428**
-     - **481**
+     - 168
+     - 169
+     - 167
+     - 182
      - 300
    * - ``lane``, CPU (``cpu_s``), model stages included
-     - 1009
-     - 1007
-     - 1018
-     - **1164**
+     - 601
+     - 606
+     - 610
+     - 671
      - 1100
    * - ``lane``, of which the 250-bit transient (``cpu_lane_s``)
-     - 723
-     - 721
-     - 734
-     - 818
+     - 415
+     - 418
+     - 424
+     - 452
      -
    * - ``pi``, wall
-     - **413**
-     - **364**
-     - **392**
-     - **470**
+     - 236
+     - 240
+     - 238
+     - 286
      - 300
    * - ``droop``, wall
-     - 153
-     - 147
-     - 142
-     - 154
+     - 109
+     - 115
+     - 90
+     - 86
      - 180
    * - ``loop``, wall, ``lane.toml``
      -
-     - **449**
-     - **426**
+     - **263**
+     - **254**
      -
      - 180
    * - ``logic`` (no corners), wall
-     - 129
+     - 31
      -
      -
      -
      - 120 with ``reset``
-   * - ``flow`` (shown at tt), CPU (``cpu_s``), 690 s of wall on 3 cores
-     - **1348**
+   * - ``flow`` (shown at tt), CPU (``cpu_s``), 222 s of wall on 3 cores
+     - 493
      -
      -
      -
@@ -1915,11 +1998,15 @@ times. Each is one ngspice thread, and the run had about eight busy threads
 on 8 cores, so a wall time is an upper bound on that run's CPU time. Figures
 in bold are over their budget.
 
-The whole CI run (``.ci/run`` on a clean clone of bc6b82b with an empty
-``HOME``, nothing else on the machine) took 46.0 minutes on 8 cores and 235
-CPU minutes (user), against a 30-minute and 175 CPU-minute aim, so both are
-missed. The lane configuration's spec stage took 32 minutes (39 in the
-clean CI run of 12b16dc) and its four fault runs 13 (10 with three). Since
+The whole CI run (``.ci/run`` on a clean clone of a75ec33 with an empty
+``HOME``, nothing else on the machine) took 24.2 minutes on 8 cores,
+against a 30-minute aim. Its CPU minutes were not recorded. The lane
+configuration's spec stage took 15 minutes and its four fault runs 8.5.
+Every bench took 0.4 to 0.7 times its time in the clean CI run of bc6b82b,
+whose circuits differ only in cml2cmos and the deserialiser, so most of the
+difference lies in the machine, not in the benches. The clean CI run of bc6b82b
+took 46.0 minutes and 235 CPU minutes (user), its spec stage 32 minutes and
+its four fault runs 13. Since
 12b16dc the clock path deck runs at a 10 ps step limit with KLU (Clock path
 deck time, below), which cut the block decks of the model and lane benches
 from 491 to 588 s to 267 to 462 s, and the flow runs without its unused
@@ -1991,7 +2078,7 @@ the one stretch goal that is missed is listed first among them.
   fall behind the one before by a few ps.
 - The crossed corners have not been run again with the phase interpolator.
 
-- The droop clock-to-Q change is 5.41 ps at ``ss_100C_1v71``, against the
+- The droop clock-to-Q change is 5.38 ps at ``ss_100C_1v71``, against the
   5 ps stretch goal of its row (10 ps limit, met).
 - The h1 range at ``ff_m40C_1v89`` is 101.4 mV against its 100 mV bound.
   Wider h1 sinks would add margin, but at w = 5.5 the ``slicer_threshold``
@@ -2041,7 +2128,9 @@ the one stretch goal that is missed is listed first among them.
   crossing, under the 10 ps row but over the 6 ps designed.
 - The TG lead is 15.2 ps at the ``ff_100C_1v71`` crossing (schematic),
   0.2 ps above the lower end of its 15 to 40 ps window.
-- The cml2cmos bench ran only with ``vddl`` 50 mV below ``vdd``.
+- The cml2cmos followers need a p-well of their own over deep n-well each.
+  The 8 fF of well junction on each follower output is an estimate, not
+  taken from a layout.
 - The loads on ``dck`` and ``dckb`` (about 5 and 25 fF) are estimates from
   gate area, not measured.
 - The bench channel's fit carries transmission only (S11 = S22 = 0). The
@@ -2049,11 +2138,10 @@ the one stretch goal that is missed is listed first among them.
 - The drawn slicers carry a systematic offset of a few mV from the
   imbalance of their output wiring, which calibration removes in the lane
   but which uses part of the trim range.
-- On an idle machine (the clean CI run of 226ab3b) the ``lane`` bench takes
-  920 to 1039 CPU s a corner against its 900 s budget, the ``model`` bench
-  311 CPU s at ``ff_m40C_1v89`` against 300, and the ``loop`` bench 439 to
-  464 s of wall time against 180 (Bench CPU time). The whole CI run still
-  takes 25.0 minutes on 8 cores.
+- The ``loop`` bench takes 254 to 263 s of wall time a slow corner against
+  its 180 s budget in the clean CI run of a75ec33 (Bench CPU time).
+- cml2cmos draws 1.53 mW at tt and 1.81 mW at ``ff_m40C_1v89`` in its bench
+  against 1.5 mW, since each follower tail has three units.
 
 Design notes
 ------------
@@ -2084,7 +2172,15 @@ in `Latch changes from the reference design <latch_changes.md>`__.
   which no step inside both the step and range budgets survives.
 - **Select mux.** 18 tail units (0.9 mA) with loads of about 2/3 of the first
   design's resistance, sized for the select-loop slack at ``ss_100C_1v71``.
+- **CML to CMOS.** lvt source followers shift the retiming output down to
+  an lvt pair with a mirror load and a CMOS inverter. Each follower sits in
+  its own p-well over deep n-well with its body on its source, because with
+  the body on ``vss`` the body effect took 0.78 V at ``ss_m40C_1v71`` and
+  the delay then followed ``vddl`` through the droop
+  (``doc/failures/deser-droop-setup.md``).
 - **Deserialiser.** A 1.5 GHz shift register for each half with a parallel
   load at 187.5 MHz, timed from the falling edge of ``dck``, so that the load
-  edge lies half a period from every shift. It draws 1.7 mW at tt against a
-  6 mW budget.
+  edge lies half a period from every shift. The first samplers take the
+  cml2cmos outputs directly, with no delay on the data side, which places
+  the sampling edge nearer the middle of the data window at the slow
+  corners. It draws 1.7 mW at tt against a 6 mW budget.

@@ -414,3 +414,24 @@ no row of theirs is in the locked limits.
        runts (narrowest TG pulse 71 to 97%) and one divider slip at
        ``ss_m40C_1v71`` (Phase interpolator, and the failure notes
        ``pi-switch-timing.md`` and ``pi-boundary-runts.md``).
+
+Finding from the lane under droop
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 25 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Under the droop, cml2cmos slowed by up to 130 ps at
+       ``ss_m40C_1v71`` and the deserialiser missed falling bits.
+     - blocks the lane
+     - Followers with their bodies on their sources, no data delay before
+       the samplers.
+     - Rows ``prbs_errors`` and ``lane_droop``, lane bench with the
+       neighbour's steps.

@@ -44,6 +44,19 @@ def test_rows_follow_the_limits_file():
     assert names == ["prbs_errors", "prbs_bits", "offset_residual", "eye_width"]
 
 
+def test_own_row_of_the_configuration_follows_the_limits_rows(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text((CASES / "values_small.csv").read_text().rstrip("\n")
+                      + "\nlane_droop,tt_27C_1v80,63.4,mV,schematic\nlane_droop,ss_m40C_1v71,62.8,mV,schematic\n")
+    text = results_table.markdown(values, LIMITS, commit="abc123", date="2026-01-02",
+                                  config_path=ROOT / "signoff/lane.toml")
+    assert cells(text, "lane_droop (own row)") == ["lane_droop (own row)", "extracted", "mV", "63.4", "", "62.8", "",
+                                                   "at least 50"]
+    assert "- own row:" in text
+    with pytest.raises(TableError, match="not in the limits file"):
+        results_table.markdown(values, LIMITS, commit="abc123", date="2026-01-02")
+
+
 def test_missing_column_fails(tmp_path):
     with pytest.raises(TableError, match="value"):
         results_table.read_values(CASES / "values_no_value.csv")

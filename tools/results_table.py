@@ -41,6 +41,7 @@ SOURCES = {
     "flow_hold_fast": "flow",
     "flow_route": "flow",
     "flow_antenna": "flow",
+    "lane_droop": "extracted",
 }
 
 SOURCE_NOTES = {
@@ -84,16 +85,21 @@ def read_values(path):
     return rows
 
 
-def read_rows(path):
-    """Specification rows and corners of a limits file, in its order."""
+def read_rows(path, config=None):
+    """Specification rows and corners of a limits file, in its order, then the configuration's own rows."""
     try:
         limits = tomllib.loads(Path(path).read_text())
+        own = tomllib.loads(Path(config).read_text()).get("spec", []) if config else []
     except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{path}: {error}") from None
+        raise TableError(f"{error}") from None
     rows = {spec["name"]: spec for spec in limits.get("spec", [])}
     corners = [corner["name"] for corner in limits.get("corner", [])]
     if not rows or not corners:
         raise TableError(f"{path}: no rows or no corners")
+    for spec in own:
+        if spec["name"] in rows:
+            raise TableError(f"{config}: row {spec['name']} is also in {path}")
+        rows[spec["name"]] = dict(spec, own=True)
     return rows, corners
 
 
@@ -157,6 +163,7 @@ def table(values, rows, corners, sources=None):
             found = measured[name].get(corner)
             cells.append(number(worst(spec, found)) if found else "")
         label = f"{name} (stretch)" if spec.get("stretch") else name
+        label += " (own row)" if spec.get("own") else ""
         lines.append(f"| {label} | {source} | {spec.get('unit', '')} | " + " | ".join(cells)
                      + f" | {limit_text(spec)} |")
     return lines, sorted(netlists), used
@@ -174,14 +181,16 @@ def run_name(values_path, commit, date):
     return commit, date
 
 
-def markdown(values_path, limits_path, commit=None, date=None, sources=None):
-    rows, corners = read_rows(limits_path)
+def markdown(values_path, limits_path, commit=None, date=None, sources=None, config_path=None):
+    rows, corners = read_rows(limits_path, config_path)
     lines, netlists, used = table(read_values(values_path), rows, corners, sources)
     commit, date = run_name(values_path, commit, date)
     config = Path(limits_path).name.replace(".limits.toml", ".toml")
     lines += ["", f"Run: `signoff run signoff/{config}` at commit {commit} on {date}, "
                   f"netlist {', '.join(netlists)}. The worst value over a corner's samples is shown."]
     lines += [""] + [f"- {source}: {SOURCE_NOTES[source]}" for source in used]
+    if any(line.startswith("| ") and "(own row)" in line for line in lines):
+        lines.append(f"- own row: a row of signoff/{config} itself, beside the specification's rows")
     return "\n".join(lines) + "\n"
 
 
@@ -201,12 +210,14 @@ def main():
     parser = argparse.ArgumentParser(description="README results table from a signoff run's spec/values.csv.")
     parser.add_argument("values", help="spec/values.csv of the run, e.g. build/signoff/lane/spec/values.csv")
     parser.add_argument("--limits", default=str(ROOT / "signoff/lane.limits.toml"))
+    parser.add_argument("--config", default=str(ROOT / "signoff/lane.toml"),
+                        help="configuration whose own [[spec]] rows follow the limits file's")
     parser.add_argument("--commit", help="commit of the run (default: the checkout's HEAD)")
     parser.add_argument("--date", help="date of the run (default: the date values.csv was written, UTC)")
     parser.add_argument("--readme", help="replace the table between the markers of this file, not print it")
     args = parser.parse_args()
     try:
-        text = markdown(args.values, args.limits, args.commit, args.date)
+        text = markdown(args.values, args.limits, args.commit, args.date, config_path=args.config)
         if args.readme:
             replace_section(args.readme, text)
         else:
