@@ -495,10 +495,9 @@ What missed
   ``ck2cml``, which shortened the TG lead by 6 to 7.5 ps and so leaves the held
   input less time before the latch regenerates. The select loop, which
   measures its own retiming setup (34.6 ps here), keeps 131.8 ps of slack.
-- **cml2cmos.** Its three rows come from a later run of the cml2cmos bench
-  alone (``bench/crossed/run.sh cml2cmos``), after its followers moved into
-  p-wells of their own with three tail units each. The bench now takes the
-  worse of a quiet and a 60 mV drooped input. The falling delay at
+- **cml2cmos.** Its three rows come from a run of the cml2cmos bench alone
+  (``bench/crossed/run.sh cml2cmos``) on the circuits of a75ec33. The bench
+  takes the worse of a quiet and a 60 mV drooped input. The falling delay at
   ``ss_27C_1v71_rclow`` is 121.4 ps against about 120 ps, 0.1 ps above the
   121.3 ps of ``ss_m40C_1v71`` (datasheet), so no new case. The power
   misses 1.5 mW at four crossings by up to 0.19 mW, as it does at

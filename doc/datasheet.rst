@@ -712,9 +712,6 @@ The least setup at the deserialiser's samplers, 182 ps at
 ``ss_m40C_1v71``, is taken during a neighbour step and is 70 ps more than the
 112.5 ps that the sampler bench finds for falling data at that corner. The
 least hold, 228 ps at ``ff_m40C_1v89``, is far from the sampler's 17.9 ps.
-Before the cml2cmos followers took their bodies on their sources, the same
-steps gave 7 errors at ``ss_m40C_1v71``
-(``doc/failures/deser-droop-setup.md``).
 
 .. image:: eye_tt_27C_1v80.png
    :alt: slicer input folded on two UI, lane bench at tt_27C_1v80
@@ -1822,7 +1819,7 @@ schematic figures, because the crossed configuration simulates every block,
      - 27.1
      - 24.7
      - 30
-   * - cml2cmos delay, rise and fall, ps (``cml2cmos``, later run)
+   * - cml2cmos delay, rise and fall, ps (``cml2cmos``, circuits of a75ec33)
      - 98, 110
      - 87, 108
      - 116, **121**
@@ -1849,8 +1846,8 @@ slack at ``ss_m40C_1v89`` (below). The misses are against block budgets:
   there is 6.97 mV.
 - The retiming setup (30.7 ps) and the cml2cmos falling delay (121.4 ps) at
   ``ss_27C_1v71_rclow`` lie within 0.1 ps of what the locked slow corners
-  already show. The cml2cmos row comes from a later run of its bench alone, after
-  the followers' change. The setup missed at no crossing before the resize. It rose by 0.5
+  already show. The cml2cmos row comes from a run of its bench alone on the
+  circuits of a75ec33. The setup missed at no crossing before the resize. It rose by 0.5
   to 2.4 ps at every crossing, most likely because the faster ``ck2cml``
   shortened the TG lead.
 - The loop bench finds no retiming setup at ``ss_m40C_1v89``, because its
@@ -2174,10 +2171,12 @@ in `Latch changes from the reference design <latch_changes.md>`__.
   design's resistance, sized for the select-loop slack at ``ss_100C_1v71``.
 - **CML to CMOS.** lvt source followers shift the retiming output down to
   an lvt pair with a mirror load and a CMOS inverter. Each follower sits in
-  its own p-well over deep n-well with its body on its source, because with
-  the body on ``vss`` the body effect took 0.78 V at ``ss_m40C_1v71`` and
-  the delay then followed ``vddl`` through the droop
-  (``doc/failures/deser-droop-setup.md``).
+  its own p-well over deep n-well with its body on its source. Without the
+  body effect the pair's gates sit high enough that its tail keeps its
+  headroom while the retiming output is still settling, so the delay
+  hardly follows ``vddl`` when it droops. Three tail units a follower keep
+  the shift large enough that the pair's input device stays out of triode
+  at tt and ff.
 - **Deserialiser.** A 1.5 GHz shift register for each half with a parallel
   load at 187.5 MHz, timed from the falling edge of ``dck``, so that the load
   edge lies half a period from every shift. The first samplers take the
