@@ -396,7 +396,7 @@ def metered(text):
     return text[:found.start()] + "\n".join(wrapped + body) + text[found.end():], meters
 
 
-def lane_deck(config, title, levels, stop, codes, probes, hold=0.0, meters=()):
+def lane_deck(config, title, levels, stop, codes, probes, steps, hold=0.0, meters=()):
     rx_lane = config["rx_lane"]
     ports = lane_ports(rx_lane)
     nodes = ["0" if port == "vss" else port for port in ports]
@@ -409,7 +409,7 @@ def lane_deck(config, title, levels, stop, codes, probes, hold=0.0, meters=()):
         "vlatch board 0 {vdd}",
         "xpackage board die package step=0",
         "vlane_vddl vddl die 0",
-        neighbour_source(neighbour_steps(stop)),
+        neighbour_source(steps),
         "iref 0 iref 50u",
         "",
         "* BLOCK SUPPLIES",
@@ -571,7 +571,8 @@ def lane_bench(config, args, plan):
             raise BenchError(f"--probe {probe!r} is not a new NAME=EXPRESSION")
         probes[name] = expression
     hold = 1.0 if args.charged_start else 0.0
-    deck = lane_deck(lane_config, "lane", levels, stop, plan["codes"], probes, hold, meters)
+    steps = neighbour_steps(stop)
+    deck = lane_deck(lane_config, "lane", levels, stop, plan["codes"], probes, steps, hold, meters)
     log = run_decks(folder, [("lane", deck)], 1)["lane"]
     try:
         measure.check_log(log)
@@ -590,7 +591,6 @@ def lane_bench(config, args, plan):
     compared = np.arange(result["offset"], result["offset"] + result["bits"])
 
     # droop at the die, each step inside the compared bits
-    steps = neighbour_steps(stop)
     late = [start for start in steps
             if not span_start < start < span_stop - measure.WORD_BITS * UI - DROOP_WINDOW]
     if late:

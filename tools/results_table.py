@@ -85,13 +85,17 @@ def read_values(path):
     return rows
 
 
+def read_toml(path):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{path}: {error}") from None
+
+
 def read_rows(path, config=None):
     """Specification rows and corners of a limits file, in its order, then the configuration's own rows."""
-    try:
-        limits = tomllib.loads(Path(path).read_text())
-        own = tomllib.loads(Path(config).read_text()).get("spec", []) if config else []
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"{error}") from None
+    limits = read_toml(path)
+    own = read_toml(config).get("spec", []) if config else []
     rows = {spec["name"]: spec for spec in limits.get("spec", [])}
     corners = [corner["name"] for corner in limits.get("corner", [])]
     if not rows or not corners:
@@ -183,13 +187,14 @@ def run_name(values_path, commit, date):
 
 def markdown(values_path, limits_path, commit=None, date=None, sources=None, config_path=None):
     rows, corners = read_rows(limits_path, config_path)
-    lines, netlists, used = table(read_values(values_path), rows, corners, sources)
+    values = read_values(values_path)
+    lines, netlists, used = table(values, rows, corners, sources)
     commit, date = run_name(values_path, commit, date)
     config = Path(limits_path).name.replace(".limits.toml", ".toml")
     lines += ["", f"Run: `signoff run signoff/{config}` at commit {commit} on {date}, "
                   f"netlist {', '.join(netlists)}. The worst value over a corner's samples is shown."]
     lines += [""] + [f"- {source}: {SOURCE_NOTES[source]}" for source in used]
-    if any(line.startswith("| ") and "(own row)" in line for line in lines):
+    if any(rows[entry["row"]].get("own") for entry in values):
         lines.append(f"- own row: a row of signoff/{config} itself, beside the specification's rows")
     return "\n".join(lines) + "\n"
 
